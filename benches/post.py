@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Post scripts of hualna's benches: turn the data a deck wrote in $SIGNOFF_DIR into figures.
+
+    python3 benches/post.py BENCH        (run from the project root after the deck)
+
+Each bench's figures are formed by benches/meas.py from the files its deck wrote; a missing
+file (the deck found the bias dead and wrote none), a garbled file or a figure that can't be
+formed is an error: a message on stderr, no figure on stdout, exit 1.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import meas  # noqa: E402
+
+BAND = (2.400e9, 2.4835e9)          # the specification's band
+F_NF = 2.44e9                       # NF at the band centre
+STAB_BAND = (0.1e9, 10e9)           # mu from 0.1 to 10 GHz
+F1, F2, PIN = 2.440e9, 2.450e9, -30.0   # two tones of -30 dBm available power each
+TT_T0, TT_T1 = 45e-9, 145e-9        # two-tone window: 100 ns (whole 10 MHz period) after 45 ns
+F_WAKE = 2.44e9
+
+
+def _path(name):
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise meas.MeasError("SIGNOFF_DIR is not set: run as a signoff post script")
+    return os.path.join(d, name)
+
+
+def _tran(path, *nodes):
+    data = meas.read_wrdata(path)
+    return [meas.vector(data, "time", path)] + [meas.vector(data, n, path) for n in nodes]
+
+
+def post_ac():
+    p = _path("ac.dat")
+    d = meas.read_wrdata(p)
+    f = meas.vector(d, "frequency", p)
+    g, gf = meas.gain_db(f, meas.vector(d, "v(rfout)", p), meas.vector(d, "v(rfin)", p), *BAND)
+    s, sf = meas.s11_db(f, meas.vector(d, "v(rfin)", p), meas.vector(d, "v(src)", p), *BAND)
+    return [("gain_db", g), ("gain_hz", gf), ("s11_db", s), ("s11_hz", sf)]
+
+
+def post_noise():
+    p = _path("noise.dat")
+    d = meas.read_wrdata(p)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    nf = meas.nf_db(meas.vector(d, "frequency", p), meas.vector(d, "onoise_spectrum", p),
+                    meas.vector(d, "onoise_rs", p), temp, F_NF,
+                    inoise_total=meas.vector(d, "inoise_spectrum", p))
+    return [("nf_db", nf)]
+
+
+def post_stab():
+    p1, p2 = _path("stab1.dat"), _path("stab2.dat")
+    d1, d2 = meas.read_wrdata(p1), meas.read_wrdata(p2)
+    f = meas.vector(d1, "frequency", p1)
+    s = meas.s_matrix(meas.vector(d1, "v(rfin)", p1), meas.vector(d1, "v(rfout)", p1),
+                      meas.vector(d2, "v(rfin)", p2), meas.vector(d2, "v(rfout)", p2))
+    m, mf = meas.mu_min(f, s, *STAB_BAND)
+    return [("mu_min", m), ("mu_hz", mf)]
+
+
+def post_agree():
+    out = []
+    for tag, name in (("", "agree_on.dat"), ("auxoff_", "agree_off.dat")):
+        t, vo, vl = _tran(_path(name), "v(rfout)", "v(lmid)")
+        r = meas.two_tone(t, vo, F1, F2, TT_T0, TT_T1, PIN)
+        fl = meas.two_tone_floor(t, vl, F1, F2, TT_T0, TT_T1)
+        out += [(tag + "iip3_dbm", r["iip3_dbm"]), (tag + "im3_dbc", r["im3_dbc"]),
+                (tag + "fund_dbv", r["fund_dbv"]), (tag + "floor_dbc", fl["floor_dbc"])]
+    on = dict(out)
+    out.append(("improvement_tr_db", on["iip3_dbm"] - on["auxoff_iip3_dbm"]))
+    return out
+
+
+def post_wake():
+    p = _path("wake.dat")
+    d = meas.read_wrdata(p)
+    t = meas.vector(d, "time", p)
+    vo, vi = meas.vector(d, "v(rfout)", p), meas.vector(d, "v(rfin)", p)
+    en, rdy = meas.vector(d, "v(en)", p), meas.vector(d, "v(ready)", p)
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    t_en = meas.edge_time(t, en, level, True)
+    settle, final = meas.envelope_settle(t, vo, F_WAKE, t_en)
+    t_rdy = meas.edge_time(t, rdy, level, True, after=t_en)
+    # gain after READY: the last 100 ns, output against the pin's voltage
+    t1 = t[-1]
+    t0 = t1 - 244 / F_WAKE
+    if t0 < t_rdy:
+        raise meas.MeasError("wake: the run ends less than 100 ns after READY")
+    a_out = abs(meas.tone_amplitude(t, vo, F_WAKE, t0, t1))
+    a_in = abs(meas.tone_amplitude(t, vi, F_WAKE, t0, t1))
+    if a_in == 0:
+        raise meas.MeasError("wake: no tone at RFIN")
+    return [("settle_ns", settle * 1e9), ("gain_db", float(meas.db20(a_out / a_in))),
+            ("ready_ns", (t_rdy - t_en) * 1e9), ("ready_lag_ns", (t_rdy - t_en - settle) * 1e9)]
+
+
+BENCHES = {"ac": post_ac, "noise": post_noise, "stab": post_stab, "agree": post_agree,
+           "wake": post_wake}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        rows = BENCHES[argv[1]]()
+        for name, val in rows:
+            if not meas.math.isfinite(val):
+                raise meas.MeasError(f"{name} is not a finite number")
+    except (meas.MeasError, KeyError, ValueError) as err:
+        print(f"post.py {argv[1]}: error: {err}", file=sys.stderr)
+        return 1
+    sys.stdout.write("".join(f"{n} = {v:.6g}\n" for n, v in rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
