@@ -11,6 +11,7 @@ hualna agree: whole-circuit two-tone IIP3 at the recorded trim code, with Maux o
 * Window: 100 ns (a whole period of the 10 MHz spacing; both tones on whole cycles) after 45 ns
 * of settling (the coupling networks' taus are <= 20 ns).
 .include benches/fixture.spice
+Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
 .param ptone = 0.02
 Vtone1 src 0 dc 0 sin(0 {ptone} 2.44e9 0 0 0)
@@ -37,14 +38,14 @@ op
 let imain = v(xdut.xls.m) / (2*pi*2.44e9*0.6e-9/10)
 let imain_ma = imain*1e3
 print imain_ma
-if imain > 1.15e-3
+if imain > 0.9e-3
   tran 1p 145n 0 2p
   wrdata agree_on.dat v(RFOUT) v(RFIN) v(lmid)
   alter Raoff = 1
   tran 1p 145n 0 2p
   wrdata agree_off.dat v(RFOUT) v(RFIN) v(lmid)
 else
-  echo "bias dead: main branch current below half of its nominal 2.3 mA; no figures"
+  echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
 .endc
 .end

@@ -517,6 +517,28 @@ def mu_min(f, s, f_lo, f_hi):
     return val, float(f[mask][i])
 
 
+
+def supply_settle(vsup, gain_db, tol_db=1.0):
+    """Lowest supply above which the gain stays within tol_db of its value at the highest
+    supply: the quasi-static settling point of a slow supply ramp. vsup need not be sorted;
+    the points are taken in rising order of supply. Returns (v_settle, gain at the top)."""
+    v = np.asarray(vsup, dtype=float)
+    g = np.asarray(gain_db, dtype=float)
+    if v.ndim != 1 or v.shape != g.shape or v.size < 2:
+        raise MeasError("supply_settle: need at least two (supply, gain) points of equal count")
+    _finite("supply", v)
+    _finite("gain", g)
+    order = np.argsort(v, kind="stable")
+    v, g = v[order], g[order]
+    if np.any(np.diff(v) <= 0):
+        raise MeasError("supply_settle: the same supply appears twice")
+    top = g[-1]
+    outside = np.nonzero(np.abs(g - top) > tol_db)[0]
+    if outside.size == 0:
+        return float(v[0]), float(top)
+    last = outside[-1]
+    return float(v[last + 1]), float(top)
+
 # ---------------------------------------------------------------- CLI
 
 def _tran_vec(path, node):

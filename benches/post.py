@@ -19,6 +19,7 @@ STAB_BAND = (0.1e9, 10e9)           # mu from 0.1 to 10 GHz
 F1, F2, PIN = 2.440e9, 2.450e9, -30.0   # two tones of -30 dBm available power each
 TT_T0, TT_T1 = 45e-9, 145e-9        # two-tone window: 100 ns (whole 10 MHz period) after 45 ns
 F_WAKE = 2.44e9
+RAMP_S = 100e-6                     # benches/ramp.sp: the supply ramps 0 to vdd in 100 us
 
 
 def _path(name):
@@ -98,8 +99,34 @@ def post_wake():
             ("ready_ns", (t_rdy - t_en) * 1e9), ("ready_lag_ns", (t_rdy - t_en - settle) * 1e9)]
 
 
+def post_ramp():
+    d = os.environ.get("SIGNOFF_DIR") or ""
+    files = sorted(f for f in os.listdir(d) if f.startswith("ramp_gain_") and f.endswith(".dat"))
+    if len(files) < 2:
+        raise meas.MeasError(f"ramp: {len(files)} gain files in {d}: the supply sweep did not run")
+    vs, gs = [], []
+    for f in files:
+        data = meas.read_wrdata(os.path.join(d, f))
+        vs.append(float(meas.vector(data, "vsup", f)[0]))
+        gs.append(float(meas.vector(data, "gdb", f)[0]))
+    v_set, g_top = meas.supply_settle(vs, gs, 1.0)
+    p = _path("ramp_ready.txt")
+    try:
+        words = open(p).read().split()
+    except OSError as err:
+        raise meas.MeasError(f"{p}: cannot read: {err.strerror}") from None
+    if len(words) != 2 or words[0] != "ramp_ready_s":
+        raise meas.MeasError(f"{p}: expected 'ramp_ready_s <seconds>', found {words!r}")
+    t_ready = float(words[1])
+    v_top = max(vs)
+    t_set = v_set / v_top * RAMP_S
+    return [("ramp_gain_db", g_top), ("ramp_settle_vdd", v_set),
+            ("ramp_ready_ns", t_ready * 1e9), ("ramp_settle_ns", t_set * 1e9),
+            ("ramp_ready_lag_ns", (t_ready - t_set) * 1e9)]
+
+
 BENCHES = {"ac": post_ac, "noise": post_noise, "stab": post_stab, "agree": post_agree,
-           "wake": post_wake}
+           "wake": post_wake, "ramp": post_ramp}
 
 
 def main(argv):

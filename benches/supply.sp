@@ -7,6 +7,7 @@ hualna supply: off current (EN low, CLK running) and supply power (EN high, sett
 * rfin_off_mv: RFIN's DC level with EN low (the macro holds it at 0 V through Rin).
 * The main branch current must reach half its nominal once enabled, or no power is printed.
 .include benches/fixture.spice
+Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
 Vs src 0 0
 Rs src RFIN 50
@@ -33,7 +34,7 @@ if imain_on > 0.9e-3
   let on_mw = pavg_on*1e3
   print on_mw
 else
-  echo "bias dead: main branch current below half of its nominal 1.85 mA; no power figure"
+  echo "bias dead: main branch current below half of its nominal 1.8 mA; no power figure"
 end
 .endc
 .end

@@ -10,6 +10,7 @@ hualna wake: EN rising under a -30 dBm tone, whole circuit with its wake sequenc
 .model wake_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/wake_seq.vvp"]
 + delay=0.6n
 .include benches/fixture.spice
+Vdd VDD 0 {vdd}
 .include logic/wake_seq_cosim.spice
 .param ptone = 0.02
 Vtone src 0 dc 0 sin(0 {ptone} 2.44e9 0 0 0)
@@ -31,7 +32,7 @@ if imain_end > 0.9e-3
   set wr_vecnames
   wrdata wake.dat v(RFOUT) v(RFIN) v(EN) v(READY)
 else
-  echo "bias dead: main branch current below half of its nominal 1.85 mA; no figures"
+  echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
 .endc
 .end

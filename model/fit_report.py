@@ -15,30 +15,73 @@ kit under $PDK_ROOT. Usage: python3 model/fit_report.py [--out docs/fit-report.m
 import argparse
 import datetime
 import os
+import re
 import subprocess
 import sys
 import tempfile
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 from model.fit import cubic_fit  # noqa: E402
 
-CORNERS = [  # name, process, vdd, temp  (the locked corners)
-    ("tt", "tt", 1.8, 27), ("ss_cold", "ss", 1.62, -20), ("ss_hot", "ss", 1.62, 85),
-    ("ff_cold", "ff", 1.98, -20), ("ff_hot", "ff", 1.98, 85)]
+CORNERS = [  # name, process, vdd, temp, res/cap, corner_id  (the locked corners)
+    ("tt", "tt", 1.8, 27, "nom", 0), ("ss_cold", "ss", 1.62, -20, "high", 1),
+    ("ss_hot", "ss", 1.62, 85, "high", 2), ("ff_cold", "ff", 1.98, -20, "low", 3),
+    ("ff_hot", "ff", 1.98, 85, "low", 4)]
 WINDOW = 0.080          # V, two-tone gate swing (see above)
-VDS = 0.52              # V, Mmain's drain (node X) at tt
-VGS_MAIN = 0.842        # V, VB_MAIN at tt from the ac bench's operating point
-AUX_BIAS = [0.62, 0.64, 0.66, 0.68, 0.70, 0.72]
+AUX_STEPS = [-0.06, -0.04, -0.02, 0.0, 0.02, 0.04]   # V about the aux's own bias
+KIT = "{pdk}/sky130A/libs.tech/combined"
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
-DECK = """fit sweeps {corner}
-.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {proc}
-.temp {temp}
+
+def header(proc, rc, temp, vdd, corner_id):
+    """The kit's continuous model set for one corner (process, res and cap, temperature)."""
+    k = KIT.format(pdk=os.environ["PDK_ROOT"])
+    rcn = RESCAP[rc]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {k}/continuous/parameters_fet_{proc}.spice",
+             f".include {k}/continuous/parameters_res_{rc}.spice",
+             f".include {k}/continuous/parameters_cap_{rc}.spice"]
+    lines += [f".include {k}/continuous/models_{m}.spice"
+              for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {k}/corners/{proc}.spice",
+              f".include {k}/corners/{proc}/specialized_cells.spice",
+              f".include {k}/rescap/res_{rcn}__cap_{rcn}.spice",
+              f".include {k}/rescap/res_{rcn}__cap_{rcn}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}", f".param corner_id={corner_id}"]
+    return "\n".join(lines) + "\n"
+
+
+OP_DECK = """fit report: operating point {corner}
+{hdr}
+.include cells/lna_core.spice
+.include cells/lna_network.spice
+.include cells/bias_beta.spice
+.include cells/bias_aux.spice
+.include build/logic/wake_seq_tr.spice
+.include benches/fixture.spice
+Vs src 0 0
+Rs src RFIN 50
+Ven EN 0 {{vdd}}
+Vclk CLK 0 0
+.control
+set num_threads=1
+op
+print v(xdut.vb_main) v(xdut.vb_aux) v(xdut.xcore.x) v(xdut.s)
+.endc
+.end
+"""
+
+SWEEP_DECK = """fit report: DC sweeps {corner}
+{hdr}
+.options reltol=1e-7 vntol=1e-12 abstol=1e-15
 XMm dm gm 0 0 sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=48 ad=13.92 pd=110 as=14.5 ps=115
 XMa da ga 0 0 sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=64 ad=18.56 pd=147 as=19.1 ps=152
-Vdm dm 0 {vds}
-Vda da 0 {vds}
+Vdm dm 0 {vx}
+Vda da 0 {vx}
 Vgm gm 0 0.8
 Vga ga 0 0.6
 .control
@@ -53,19 +96,50 @@ wrdata {d}/aux.dat -i(Vda)
 """
 
 
-def sweep(corner, proc, temp, work):
-    deck = os.path.join(work, "fit.sp")
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+def ngspice(deck_text, work, name):
+    """One ngspice run in the scratch folder, in the kit's compatibility mode (hsa: without
+    it the kit's nfet_01v8 gives about 20% more current than the sign-off's runs)."""
+    with open(os.path.join(work, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT.format(root=ROOT))
+    deck = os.path.join(work, name)
     with open(deck, "w") as f:
-        f.write(DECK.format(corner=corner, pdk=os.environ["PDK_ROOT"], proc=proc, temp=temp,
-                            vds=VDS, d=work))
+        f.write(deck_text)
     r = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=work)
-    if r.returncode != 0:
-        sys.exit(f"fit_report: ngspice failed at {corner}:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
+    if r.returncode != 0 or "rror" in r.stdout:
+        sys.exit(f"fit_report: ngspice failed on {name}:\n{r.stdout[-3000:]}{r.stderr[-2000:]}")
+    return r.stdout
+
+
+def operating_point(c, work):
+    name, proc, vdd, temp, rc, cid = c
+    out = ngspice(OP_DECK.format(corner=name, hdr=header(proc, rc, temp, vdd, cid)), work,
+                  "op.sp")
+    vals = {}
+    for key in ("vb_main", "vb_aux", "xcore.x", "s"):
+        m = re.search(r"v\(xdut\.%s\) = ([-+0-9.eE]+)" % re.escape(key), out)
+        if not m:
+            sys.exit(f"fit_report: no v(xdut.{key}) in the operating point at {name}")
+        vals[key] = float(m.group(1))
+    return vals
+
+
+def sweep(c, vx, work):
+    name, proc, vdd, temp, rc, cid = c
+    ngspice(SWEEP_DECK.format(corner=name, hdr=header(proc, rc, temp, vdd, cid), vx=vx,
+                              d=work), work, "sweep.sp")
     out = {}
     for dev in ("main", "aux"):
         p = os.path.join(work, dev + ".dat")
         if not os.path.exists(p):
-            sys.exit(f"fit_report: ngspice wrote no {dev}.dat at {corner}")
+            sys.exit(f"fit_report: ngspice wrote no {dev}.dat at {name}")
         d = np.loadtxt(p)
         out[dev] = (d[:, 0], d[:, 1])
     return out
@@ -75,37 +149,43 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default="docs/fit-report.md")
     a = ap.parse_args()
+    if not os.path.exists(os.path.join(ROOT, "build/logic/wake_seq_tr.spice")):
+        sys.exit("fit_report: build/logic/wake_seq_tr.spice is missing: run `make logic`")
     rows_m, rows_a = [], []
-    for name, proc, vdd, temp in CORNERS:
+    for c in CORNERS:
         with tempfile.TemporaryDirectory() as work:
-            s = sweep(name, proc, temp, work)
+            op = operating_point(c, work)
+            s = sweep(c, op["xcore.x"], work)
+        vgs_m = op["vb_main"] - op["s"]
         v, i = s["main"]
-        fm = cubic_fit(v, i, VGS_MAIN, WINDOW)
-        rows_m.append((name, fm))
-        for vb in AUX_BIAS:
+        fm = cubic_fit(v, i, vgs_m, WINDOW)
+        rows_m.append((c[0], op, vgs_m, fm))
+        for dv in AUX_STEPS:
             v, i = s["aux"]
-            fa = cubic_fit(v, i, vb, WINDOW)
-            rows_a.append((name, vb, fa, fm))
+            fa = cubic_fit(v, i, op["vb_aux"] + dv, WINDOW)
+            rows_a.append((c[0], op["vb_aux"] + dv, dv, fa, fm))
     today = datetime.date.today().isoformat()
     L = ["# Fit report: Mmain and Maux cubic coefficients", "",
-         f"GENERATED by `python3 model/fit_report.py` on {today}; do not edit by hand.", "",
+         f"GENERATED by `make fit` (python3 model/fit_report.py) on {today}; do not edit by "
+         "hand.", "",
          f"Least-squares cubic fits of Ids against Vgs over |Vgs - Vgs0| <= {WINDOW*1e3:.0f} mV "
-         f"(the two-tone gate swing), Vds = {VDS} V, nfet_01v8 L = 0.15 um, the kit's corner "
-         "models (process and temperature of each locked corner). Ids = I0 + K1 v + K2 v^2 + "
-         "K3 v^3. Mmain is 96 um at Vgs0 = "
-         f"{VGS_MAIN} V (tt's VB_MAIN, held at every corner here: the real bias moves with "
-         "the corner, which the benches show). Maux is 128 um.", "",
-         "## Mmain", "",
-         "| corner | I0 (mA) | K1 (mS) | K2 (mA/V^2) | K3 (mA/V^3) | rms residual (uA) |",
-         "|---|---|---|---|---|---|"]
-    for name, f in rows_m:
-        L.append(f"| {name} | {f.i0*1e3:.3f} | {f.k1*1e3:.2f} | {f.k2*1e3:.2f} | "
-                 f"{f.k3*1e3:.1f} | {f.rms*1e6:.3f} |")
-    L += ["", "## Maux against its bias", "",
-          "| corner | Vgs0 (V) | I0 (uA) | K1 (mS) | K2 (mA/V^2) | K3 (mA/V^3) | K3_aux / -K3_main |",
-          "|---|---|---|---|---|---|---|"]
-    for name, vb, f, fm in rows_a:
-        L.append(f"| {name} | {vb:.2f} | {f.i0*1e6:.1f} | {f.k1*1e3:.2f} | "
+         "(the two-tone gate swing), Ids = I0 + K1 v + K2 v^2 + K3 v^3, nfet_01v8 L = 0.15 um, "
+         "the kit's models at each locked corner (process, res and cap, temperature). The bias "
+         "of each corner is the whole macro's operating point there (the recorded trim code, "
+         "EN high): Mmain (96 um) at VB_MAIN less V(S), Maux (128 um) at VB_AUX, both at "
+         "Vds = V(X). Tolerances reltol 1e-7, vntol 1e-12, abstol 1e-15 (default ones put K3 "
+         "off by about 2%).", "",
+         "## Mmain at its bias", "",
+         "| corner | Vgs0 (V) | Vds (V) | I0 (mA) | K1 (mS) | K2 (mA/V^2) | K3 (mA/V^3) | "
+         "rms residual (uA) |", "|---|---|---|---|---|---|---|---|"]
+    for name, op, vgs, f in rows_m:
+        L.append(f"| {name} | {vgs:.4f} | {op['xcore.x']:.3f} | {f.i0*1e3:.3f} | "
+                 f"{f.k1*1e3:.2f} | {f.k2*1e3:.2f} | {f.k3*1e3:.1f} | {f.rms*1e6:.3f} |")
+    L += ["", "## Maux about its bias (dV = 0 is the recorded code's VB_AUX)", "",
+          "| corner | Vgs0 (V) | dV (mV) | I0 (uA) | K1 (mS) | K2 (mA/V^2) | K3 (mA/V^3) | "
+          "K3_aux / -K3_main |", "|---|---|---|---|---|---|---|---|"]
+    for name, vb, dv, f, fm in rows_a:
+        L.append(f"| {name} | {vb:.4f} | {dv*1e3:+.0f} | {f.i0*1e6:.1f} | {f.k1*1e3:.2f} | "
                  f"{f.k2*1e3:.2f} | {f.k3*1e3:.1f} | {f.k3/-fm.k3:.2f} |")
     with open(a.out, "w") as fo:
         fo.write("\n".join(L) + "\n")

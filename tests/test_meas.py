@@ -386,3 +386,35 @@ def test_cli_prints_figures():
 def test_cli_error_prints_no_figure(args):
     p = run_cli(*args)
     assert p.returncode != 0 and p.stdout == "" and "error" in p.stderr
+
+
+def test_supply_settle_known_curve():
+    # gain(V) = 17 - 8 exp(-(V - 1) / 0.1): within 1 dB of the top (V = 1.8, gain ~16.997)
+    # above V = 1 + 0.1 ln(8 / 0.997) = 1.2083 V; on a 10 mV grid the first point inside is 1.21
+    v = np.round(np.arange(1.0, 1.8001, 0.01), 6)
+    g = 17 - 8 * np.exp(-(v - 1) / 0.1)
+    v_set, g_top = meas.supply_settle(v, g, 1.0)
+    assert v_set == pytest.approx(1.21, abs=1e-9)
+    assert g_top == pytest.approx(g[-1])
+    # a factor of 2 in the tolerance moves the answer: 2 dB is reached at 1.1 + 0.1 ln(8/1.997)
+    v2, _ = meas.supply_settle(v, g, 2.0)
+    assert v2 == pytest.approx(1.14, abs=1e-9)
+
+
+def test_supply_settle_order_and_dip():
+    # unsorted input gives the same answer in both orders; a dip above a settled stretch
+    # counts: the gain must STAY within the tolerance
+    v = np.array([1.0, 1.1, 1.2, 1.3, 1.4, 1.5])
+    g = np.array([10.0, 15.5, 16.0, 14.0, 15.8, 16.0])
+    for order in (np.arange(6), np.arange(6)[::-1]):
+        v_set, _ = meas.supply_settle(v[order], g[order], 1.0)
+        assert v_set == pytest.approx(1.4)
+    # always inside: the lowest supply
+    assert meas.supply_settle([1.0, 1.2], [16.0, 16.5], 1.0)[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("v, g", [([1.0], [1.0]), ([1.0, 1.0], [1.0, 2.0]),
+                                  ([1.0, 1.1], [1.0, float("nan")])])
+def test_supply_settle_errors(v, g):
+    with pytest.raises(MeasError):
+        meas.supply_settle(v, g, 1.0)

@@ -1,0 +1,126 @@
+# hualna design notes
+
+Each design failure met on the way, with its cause and its fix, and each recorded attempt at a
+missed limit. Runs named here are `signoff sim signoff/hualna.toml BENCH --corner CORNER` unless
+another command is given; "exploration" runs used the same kit models in plain ngspice decks
+outside the repository, with ideal bias sources standing in for bias_beta and bias_aux, and are
+not reproducible from the repository (their figures are marked so).
+
+## Core (lna_core, lna_network, the coils)
+
+1. **Shared-Ls derivative superposition stalls near 5 dB.** With Maux's source on the main
+   source node S (the plain derivative-superposition circuit), the best two-tone IIP3 over a
+   sweep of the aux bias was about 5.5 dB above the aux-off stage's (exploration, tt,
+   2026-12-21, Maux 96 um, RL 60 ohm). Cause: both devices' second-order products (2f and
+   f2-f1) flow through the shared Ls and remix into IM3 at a phase the aux's K3 cannot cancel
+   (the design review's R8; the sidebands came out unequal, the sign of a second-order
+   contribution). Fix: Maux's source on VSS (modified derivative superposition, the plan's
+   fallback). The same sweep then reached about 7 dB (exploration), and the whole circuit gives
+   6.0 dB at the recorded code (agree, tt, commit of this note).
+2. **A quarter-width Maux cannot reach Mmain's K3.** Point derivatives and the fits agree that
+   the aux's expansive K3 per um on the exponential flank (Vgs 0.60 to 0.68 V at tt) is below
+   Mmain's compressive K3 per um at its bias; a 24 um Maux would need a bias near its K3 peak,
+   the flat region where the trim does nothing (R4). Fix: Maux of 32 units (128 um), biased at
+   about 2 uA/um (Vgs ~0.67 V at tt), on the flank. Exploration sweeps at tt with RL = 90 ohm:
+   48 um best IIP3 -0.6 dBm, 96 um +2.8 dBm, 128 um +4.1 dBm, 144 um +4.6 dBm, aux off
+   -4.5 dBm; 128 um keeps the aux's added capacitance and current moderate.
+3. **The fits and the two-tone disagree on the aux's optimum.** The least-squares fits over the
+   +-80 mV window (docs/fit-report.md, `make fit`) put K3_aux = -K3_main near Vgs 0.58 V for
+   128 um, while the whole-circuit two-tone is best near 0.665 to 0.68 V, where the fitted
+   K3_aux is about 3.7 times |K3_main| (tt). Cause: the main device's K2 feeding back through
+   its degeneration and the input network adds an equivalent compressive K3 of about 2.7 times
+   its own fitted K3 at -30 dBm; a bare per-device polynomial misses it. Consequence: the model
+   (not built yet) must carry K2 through the real linear network, as the plan says (R8), and the
+   aux is sized from the two-tone, with the fits as the record of the devices. Open.
+4. **Mmain is only weakly compressive at the cold corners.** The fit report at each corner's
+   own bias gives K3_main (fitted over +-80 mV) of -35 mA/V^3 at tt but -15 at ss_cold and -12 at
+   ff_cold: the 80 mV window straddles the gm3 zero crossing (about 0.80 V at tt) from a bias of
+   0.82 to 0.87 V. It is negative at every corner, so the aux still has something to cancel, but
+   R7 asks for clearly compressive. Candidate fix (not made yet): a higher current density in
+   Mmain (for example 16 units at about 2.9 mA, Cgsx raised to keep Q_in), which costs about
+   2 mW. Open, listed on signoff/pending under the model's corners.
+5. **The input match sat at 2.35 GHz.** With Lg = 12.5 nH the S11 minimum fell below the band
+   (S11 -15.7 to -11.4 dB over the band, exploration). Fix: Lg = 11.5 nH; S11 -15.7 to -16.8 dB
+   in the exploration run, -15.7 dB worst at tt on the real bias (ac, tt).
+6. **The main-branch sense read zero.** The decks first took the main current from the drop
+   between S and the coil model's inner node, which is the ideal inductor: zero at DC. Fix: the
+   drop across the coil model's loss resistor (0.92 ohm for 0.6 nH at Q = 10).
+7. **Fit runs without the kit's compatibility mode give 20% more current.** model/fit_report.py
+   first ran ngspice from the project root, with no .spiceinit: nfet_01v8 then gave 2.24 mA at
+   the bias where the sign-off runs give 1.83 mA. Cause: `ngbehavior=hsa` (set in the sign-off
+   tool's start-up file) changes how the kit's model cards are read. Fix: the fit script writes
+   the same start-up lines into its scratch folder.
+8. **Default Newton tolerances bias a fitted K3 by about 2%.** Found by the measurement tests
+   (tests/test_meas.py): a DC sweep at default tolerances puts K3 off by 1.7%. The fit sweeps
+   use reltol 1e-7, vntol 1e-12, abstol 1e-15.
+
+## Bias (bias_beta, bias_aux)
+
+9. **Pfet threshold climbs with length.** The kit's pfet_01v8 is near 0.6 V at L = 0.15 um and
+   near 1.0 V at L >= 0.5 um; mirrors are at L = 0.35 um so the core has headroom at 1.62 V.
+10. **Short pfets leak.** At L = 0.15 um about 45 nA/um at ff 85 C; every logic pfet in the
+    bias cells is L = 0.25 um (bias_beta leaks 0.9 nA at ff_hot with EN low).
+11. **Slow-ramp start took 1.3 us.** Without cascodes IMAIN moved 5.8% from 1.62 to 1.8 V, so it
+    came within 5% long after VDD passed 90%. Wide-swing cascodes: 1.7%.
+12. **A 1:1 cascode bias locked the core at any current.** Biasing the cascode-gate diode at 4x
+    the cascodes' density restored the loop gain.
+13. **Start-up stuck twice.** An nfet injecting from VGP to VGN was blocked with the cascode
+    gate high, and at ss -20 C with VDD 1.36 to 1.47 V it conducted backwards into a half-on
+    state. Fix: a one-way follower from VDD into VGN, a weak pull-down on VGP and one on the
+    cascode gate.
+14. **Start-up overshoot.** A strong VGP pull-down (L = 1) gave a 2.3x IMAIN overshoot; L = 4
+    gives <= 3% and 118 to 238 ns (startup, five corners).
+15. **POK glitched once in a ramp** (150 ns at VDD ~0.95 V, ss -20 C) while the start-up was
+    injecting. Fix: the comparator node is clamped low while the start-up is active.
+16. **PMOS mismatch too large.** A 10/0.35 pfet pair gives 7% current sigma (IMAIN sigma 8%,
+    offset sigma 3.9 mV). Fix: 0.15 V of source degeneration: IMAIN sigma 2.3 to 2.6%, offset
+    sigma about 1.3 mV (30 samples at tt, a scratch mismatch run of the bias alone).
+17. **The first bias_aux tapped VB_AUX through its switch tree**: 75 to 110 kohm of source
+    resistance at ss -20 C. Fix: the sink's current goes through the tree and VB_AUX is the
+    string's bottom end (4.8 to 6.1 kohm at every corner).
+18. **A start-up fault that cuts one injection device still starts** (316 ns with SIN cut,
+    454 ns with SVP cut, both under the row's 500 ns). The planted fault cuts both; and the
+    `.op` from a zero-current nodeset reaches the on state even with the start-up cut (gmin
+    stepping), so only the transient cases catch a dead start-up.
+
+## Sequencer (logic)
+
+19. **RTL flops stay X at power-up** when run is held low from time 0 (no negedge for the
+    asynchronous clear); the kit's flops clear on the level. The unit test drives EN and POK
+    from X to 0 at 1 ns.
+20. **An ADC bridge with a band doubles the clock** (0 -> X -> 1 is two rising edges in
+    Verilog). One threshold at VDD/2.
+21. **d_cosim's time step is the Verilog precision**: with 1ns/1ns every output came about
+    0.9 ns late. `timescale 1ns/1ps.
+22. **Bridge delays default to 1 ns**: set explicitly (10 ps in, 0.6 ns d_cosim, 100 ps edges).
+23. **Yosys write_spice pin order** follows the blackbox module, which differs from the kit's
+    subcircuits and lacks supplies; logic/synth.tcl builds the blackboxes from the kit's
+    .subckt lines and ties the supplies.
+24. **The clock gate's own clock inverters draw 0.23 uA** with EN low and CLK running (tt); the
+    logic's leakage alone is 0.4 nA. It is within the logic's 0.3 uA share of the off-current
+    budget (supply, 85 C: 0.21 to 0.30 uA for the whole macro at the five corners). An AND of
+    CLK with EN ahead of the gate would remove it (1.8 nA, scratch run) at the cost of strict
+    glitch freedom; not taken.
+25. **`tran 20p` aborted** the transistor-level logic check at a POK breakpoint ("timestep too
+    small"); steps of 0.1 to 0.5 ns run and agree within 1%.
+
+## Wake-up and READY
+
+26. **With EN tied to VDD on a 100 us ramp, READY rose before the gain settled.** The
+    sequencer's clear was EN low only; POK (bias current above 0.84 of nominal) rose at VDD
+    about 1.25 V, and READY came 42 clocks later at 70.5 us (VDD 1.27 V), while the quasi-static
+    gain reached 1 dB of final only at VDD 1.32 V (73.3 us): ramp_ready_lag_ns = -2825
+    (ramp, tt, 2026-12-21). Cause: POK watched the bias core, but the gain is limited by the
+    cascode's and the mirrors' headroom until VDD is higher. Fix: see item 27.
+
+## Benches and measurement
+
+28. **Straight-line interpolation between transient points is not good enough** for a -90 dBc
+    floor: -95 dBc at 1 ps steps, -76 dBc at 5 ps, when the step size follows the tone beat.
+    The tone measurement integrates a local cubic (floor -188 dBc on ngspice's own output).
+29. **A bench source named like a fixture source** (Vt1, the tone and the trim bit) stopped the
+    agree deck ("device already exists"). Tones are Vtone1 and Vtone2.
+30. **B-source powers.** `x^3`, `x**3` and `pow(x,3)` return |x|^3 for negative x in ngspice 45;
+    `pwr(x,3)` and `x*x*x` keep the sign (measurement tests; matters for the model's decks).
+31. **ngspice control variables swallow a following dot**: `ramp_gain_$vk.dat` reads the
+    variable `vk.dat`; `{$vk}` delimits it.
