@@ -5,6 +5,8 @@
 #   make trim       the trim search at tt (records runs/trim.md, writes trim/codes.spice)
 #   make fit        the fit report of Mmain and Maux (docs/fit-report.md)
 #   make logic      the sequencer's d_cosim object and transistor-level netlist (build/logic)
+#   make record     runs/signoff.md and the README's results from the last whole sign-off run
+#   make plots      the datasheet's PNG plots from the last whole sign-off run (needs matplotlib)
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is pending.
 
 SHELL := /bin/bash
@@ -15,7 +17,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hualna.toml
 
-.PHONY: all check test signoff pending trim fit tools clean
+.PHONY: all check test signoff pending trim fit record plots tools clean
 
 all: signoff
 
@@ -49,6 +51,12 @@ trim: tools logic
 
 fit: tools
 	$(PYTHON) model/fit_report.py --out docs/fit-report.md
+
+plots:
+	$(PYTHON) docs/plots.py
+
+record:
+	$(PYTHON) runs/record.py
 
 clean:
 	rm -rf build

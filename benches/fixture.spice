@@ -4,7 +4,8 @@
 * - the macro with its coil models, from the project's files;
 * - the recorded trim code of this corner (trim/codes.spice, picked by corner_id), driven onto
 *   TRIM2..0 as static logic levels through 1 kohm;
-* - RFOUT loaded by the next stage's gate, 150 fF;
+* - RFOUT loaded by the next stage's gate, 150 fF; READY by a logic gate's input and its
+*   wire, 5 fF;
 .include trim/codes.spice
 .include cells/ind_q10.spice
 .include cells/hualna.spice
@@ -15,4 +16,5 @@ Rt1 t1s TRIM1 1k
 Vt0 t0s 0 {trim_b0*vdd}
 Rt0 t0s TRIM0 1k
 Cload RFOUT 0 150f
+Cready READY 0 5f
 XDUT RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD 0 hualna

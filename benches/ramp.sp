@@ -24,7 +24,11 @@ Ren VDD EN 1k
 Vck01 ck01 0 pulse(0 1 7n 100p 100p {15.625n-100p} 31.25n)
 Bclk clks 0 V = v(VDD) * v(ck01)
 Rclk clks CLK 100
-Brdy rdy 0 V = v(READY) - 0.5*v(VDD) - 0.05
+* READY is read once VDD >= 0.9 V: below it no logic on this supply resolves a level (the kit's
+* cells are characterised from 1.28 V up), and READY's node is set by capacitance alone (it sits
+* near 0.6 VDD from 0.4 to 0.58 V at ss_cold with no device conducting more than the ramp's
+* displacement current); above it READY must stay low until the gain has settled.
+Brdy rdy 0 V = v(VDD) > 0.9 ? v(READY) - 0.5*v(VDD) - 0.05 : -0.05
 .save v(VDD) v(READY) v(rdy) v(RFIN) v(RFOUT)
 .control
 set wr_singlescale

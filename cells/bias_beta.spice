@@ -12,8 +12,11 @@
 *   IREP    50x 500 uA  into the replica diode (lna_core)
 *   IOFF     1x  10 uA  into the NMOS diode of bias_aux
 *   CASG     3x  30 uA  into a cascode replica over a resistor
-* POK is high when EN is high, the start-up has let go and the core
-* current is above ~0.84 of its nominal (0.82..0.86 over the corners).
+* POK is high when EN is high, the start-up has let go, the core
+* current is above ~0.84 of its nominal (0.82..0.86 over the corners)
+* and VDD is above ~1.48 V (1.43..1.52 V over the corners, 50..70 mV of
+* hysteresis): above the supply at which the gain has settled, with
+* margin (see the supply detector below).
 * EN low: VGP is pulled to VDD, VGN to VSS and the start-up node SU to
 * VSS: no bias current flows (~1 nA left at ff 85 C) and POK is low.
 *
@@ -184,12 +187,83 @@ XXSU x su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 XIXP xb x VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIXN xb x VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * IX: XB = not X
+
+* ---- supply detector: POK also waits for a supply the gain can use
+* The core current is good from ~1.2..1.3 V on, but the gain still lacks
+* cascode and mirror headroom there: it comes within 1 dB of its final
+* value only at 1.28..1.36 V over the corners (100 us ramp). That edge is
+* soft (several devices leave triode one after another), so a replica of
+* one of them would fire at that device's edge with no margin to spare;
+* a stack of thresholds (Vsg + Vgs) moves ~0.2 V over the corners. This
+* compares VDD with Vsg(PMOS) + PTAT instead: a threshold with its own
+* margin above 1.36 V and below the lowest supply, 1.62 V.
+* Sense branch: SDP (PMOS diode from VDD) over RD to VSS carries
+* Is = (VDD - Vsg)/RD; its copy SCP sources Is into Y against SR, a copy
+* of the core current (0.5..0.9 uA, n*VT*ln(8)/R scaled). Y rises when
+* Is > I(SR), i.e. VDD > Vsg + I(SR)*RD. RD is the core's R material, so
+* I(SR)*RD (0.25..0.37 V) is PTAT whatever the resistor corner; it
+* offsets most of Vsg's fall with temperature (1.03..1.17 V). Threshold
+* on a 100 us ramp, rising / falling (V):
+*   tt 1.48 / 1.42   ss -20 C 1.50 / 1.46   ss 85 C 1.43 / 1.37
+*   ff -20 C 1.52 / 1.46   ff 85 C 1.44 / 1.38
+* mismatch: 13..15 mV sigma at every corner (30 samples each). So POK is
+* high with >= 0.116 V (8 sigma) to spare at each corner's own supply
+* (1.62, 1.8, 1.98 V) and rises 0.085 V (ff 85 C) to 0.17 V above the
+* supply at which the gain is within 1 dB of final. Draws 1.4..3.0 uA at
+* the corners' own supplies (Is + I(SR)), nothing with EN low.
+XSDP sd sd VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XSCP y sd VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* SDP, SCP: sense diode and its 1:1 copy. L = 4: Vsg ~1.1 V (of the
+* 1.48 V) with a smaller fall with temperature than at L = 0.35, so the
+* PTAT share (and RD) stays small; 32 um2 each for mismatch (a 2/0.35
+* pair gave ~18 % current sigma, ~75 mV of threshold sigma)
+XRD1 sd rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD5 rd4 rd5 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD6 rd5 rd6 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD7 rd6 rd7 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+XRD8 rd7 rd8 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+* RD: 8 x 58 um of 0.35 um res_high_po, ~470 kohm at tt (sets the
+* threshold: +1 % of RD is ~+3 mV)
+XSDN rd8 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SDN: no sense current with EN low
+XSR y vgn VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* SR: reference on VGN, ~0.07 of the core current. 5/8: its ratio to M1
+* holds within +-3.5 % over the corners (a 0.5/2 unit: +-20 %, which
+* moved the threshold 0.2 V from ss to ff)
+XSH yh vgn VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XSHS y pokb yh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SH, SHS: hysteresis: SH adds ~12 % to the reference while POK is low,
+* so the threshold falls by 50..70 mV once POK is high. Positive feedback
+* through POKB: Y snaps; one rise, no chatter on a 1 ms ramp with 10 mV
+* of ripple
+XYCL y enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* YCL: Y low with EN low
+XYSU y su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* YSU: Y low while the start-up injects (as XSU for X). Without it Y sits
+* high until the core runs (Is ~20 nA at 0.8 V, ss 85 C, against no
+* reference yet), and in 2 of 20 mismatch samples at ss 85 C a glitch of
+* X at ~0.78 V, as SU let go, passed to POK; with YSU, none in 30
+* samples at any corner
+XIYP yb y VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIYN yb y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* IY: YB = not Y
+
+* ---- POK = not (XB or SU or YB)
 XNRP1 pk1 xb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRP2 POK su pk1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRP2 pk2 su pk1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRP3 POK yb pk2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRN1 POK xb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRN2 POK su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NOR: POK = not (XB or SU): high only when the comparator says good and
-* the start-up has let go; rail to rail into ~5 fF. No path from POK
-* back into the bias, so it cannot oscillate
+XNRN3 POK yb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NOR3: POK high only when the core current is good (X), the start-up
+* has let go (SU) and the supply is enough (Y); rail to rail into ~5 fF.
+* POK feeds back only into the detector's own reference (hysteresis),
+* never into the bias
+XIPP pokb POK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPN pokb POK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* IP: POKB = not POK, for the hysteresis switch SHS
 
 .ends bias_beta

@@ -15,13 +15,16 @@
 * Derivative superposition: Maux is biased below threshold on the exponential flank, where its
 * cubic coefficient K3 is expansive; it shares Mmain's drain, so its K3 cancels Mmain's
 * compressive K3. Maux's source is on VSS, not on the shared Ls (modified DS): with the shared
-* Ls the second-order products at 2f and f2-f1 remixed into IM3 and the improvement stalled near
-* 5 dB (docs/design-notes.md, "Shared-Ls derivative superposition stalls").
+* Ls the second-order products at 2f and f2-f1 remix into IM3, and an exploration sweep of the
+* aux bias reached about 5.5 dB of IIP3 improvement against about 7 dB with the source on VSS
+* (docs/design-notes.md, item 1; the whole circuit gives 6.1 dB at tt, agree).
 .subckt lna_core G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS
 
-* Mmain: 24 units = 96 um. Biased at about 24 uA/um (Vgs ~0.86 V at tt), past the gm3 zero
-* crossing (~0.80 V at tt) and near gm3's most negative point, so K3 is clearly compressive at
-* every corner; 2.3 mA (4.1 mW) sets gm ~ 31 mS, fT ~ 15 GHz with the added gate-source MIM.
+* Mmain: 24 units = 96 um. 1.78 mA at tt (18.6 uA/um, Vgs 0.840 V, Vds 0.47 V), past the
+* gm3 zero crossing (~0.80 V at tt): its K3 fitted over the +-80 mV two-tone swing is
+* compressive at every corner, -35 mA/V^3 at tt but only -12 to -15 at the cold corners
+* (docs/fit-report.md; design review R7 is open on it). gm (fitted K1) 19 mS; with the
+* 150 fF gate-source MIM, Q_in ~2 at 2.44 GHz.
 XMm1 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm2 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm3 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -47,10 +50,11 @@ XMm22 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 XMm23 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Maux: 32 units = 128 um, at about 2 uA/um (Vgs ~0.665 V at tt). A quarter of Mmain's width
-* was the start; the least-squares cubic fits over the +-80 mV two-tone gate swing give
-* K3 per um at a flank bias well below |K3| per um of Mmain, so Maux came out at 4/3 of Mmain
-* (fit report: docs/fit-report.md). Source on VSS (modified DS, see above).
+* Maux: 32 units = 128 um, at about 1.8 uA/um (VB_AUX 0.68 V at tt, trim code 1), on the
+* exponential flank below its K3 peak (~0.71 V). A quarter of Mmain's width was the start; its
+* K3 per um on the flank is below Mmain's |K3| per um, and the whole-circuit two-tone over
+* 48 / 96 / 128 / 144 um settled on 128 um (design notes, item 2). Source on VSS (modified DS,
+* see above).
 XMa1 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa2 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa3 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -122,11 +126,13 @@ XMr31 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 
 XMr32 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
 * Mmir: mirror finger of Mmain, one 2 um finger (ratio 1:48, off the unit grid): I_MAIN = 48 uA
-* sets Mmain's 2.3 mA; Rbm carries VB_MAIN to G with no DC current.
+* sets Mmain's 1.78 mA at tt (Mmir's Vds = Vgs 0.84 V against Mmain's 0.47 V, hence less than
+* 48 x 48 uA); Rbm carries VB_MAIN to G with no DC current.
 XMmir VB_MAIN VB_MAIN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * Mcas: cascode, 96 um (nf=48, 2 um fingers) like Mmain, so its Vgs stays near Mmain's and Mmain
-* keeps Vds ~0.5 V with CASG ~1.35 V; it isolates RFOUT from G (reverse gain for mu >= 1).
+* keeps Vds ~0.47 V with CASG ~1.34 V at tt; it isolates RFOUT from G (mu >= 1.97 at every
+* corner, stab).
 XMc RFOUT CASG X VSS sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=48 ad=13.92 pd=110 as=14.5 ps=115
 
 * Power-down: with EN low every bias gate and the cascode gate go to VSS, so no branch conducts.

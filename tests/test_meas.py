@@ -418,3 +418,30 @@ def test_supply_settle_order_and_dip():
 def test_supply_settle_errors(v, g):
     with pytest.raises(MeasError):
         meas.supply_settle(v, g, 1.0)
+
+
+def test_im3_phase_known_rotation():
+    # main stage: y = x - 0.1 x^3; the aux adds +0.09 x^3 rotated by a known angle (a delay of
+    # the cubic term's phasors is emulated by a complex coefficient on synthetic phasors)
+    from model.im3_phase import compare
+    main = -0.1 * 0.75 + 0j
+    for deg in (0.0, 10.0, -15.0):
+        aux = 0.09 * 0.75 * np.exp(1j * np.radians(deg))
+        ang, ratio, best = compare(main + aux, main)
+        assert ang == pytest.approx(deg, abs=1e-9)
+        assert ratio == pytest.approx(0.9)
+        if deg:
+            assert best == pytest.approx(-20 * np.log10(abs(np.sin(np.radians(deg)))))
+
+
+def test_im3_phase_from_transient():
+    # two tones through y = x + c3 x^3 sampled non-uniformly: the IM3 referred to the
+    # fundamentals' phases is real, with the sign of c3, whatever the tones' own phases
+    from model.im3_phase import referred_im3
+    t = jittered_grid(BEAT, 1e-12, seed=5)
+    for c3, p1, p2 in ((-0.2, 0.3, -1.1), (0.2, 2.0, 0.7)):
+        x = 0.1 * np.cos(2 * np.pi * F1 * t + p1) + 0.1 * np.cos(2 * np.pi * F2 * t + p2)
+        lo, hi = referred_im3(t, x + c3 * x * x * x, 0.0, BEAT)
+        for z in (lo, hi):
+            assert abs(z.imag) < 1e-9
+            assert z.real == pytest.approx(0.75 * c3 * 1e-3, rel=1e-6)

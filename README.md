@@ -56,7 +56,9 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results -->
+(filled by `make record` from the last whole sign-off run)
+<!-- /results -->
 
 ## How to build and check
 

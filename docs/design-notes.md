@@ -54,6 +54,33 @@ not reproducible from the repository (their figures are marked so).
    (tests/test_meas.py): a DC sweep at default tolerances puts K3 off by 1.7%. The fit sweeps
    use reltol 1e-7, vntol 1e-12, abstol 1e-15.
 
+## Attempts at the stretch row iip3_improvement (>= 8 dB at tt)
+
+The row is the model's figure (the model is not built yet); the transistor two-tone (agree) prints
+the same difference, improvement_tr_db, for the whole circuit. Recorded code 1: 6.1 dB
+(IIP3 +1.69 dBm, aux off -4.40 dBm; `make trim`, runs/trim.md, 2026-12-21). Each attempt below
+is one run of `signoff sim signoff/hualna.toml agree --corner tt` in a scratch copy of the
+project at commit 459fd4c with the change named, 2026-12-21; none was adopted.
+
+- Analysis first. The complex IM3 phasors of the aux-on and aux-off runs (codes 0, 4 and 7 of
+  `make trim`, read by `python3 model/im3_phase.py ON.dat OFF.dat` on each code's
+  agree_on.dat and agree_off.dat) show the aux's contribution at 90 to 97% of the main stage's IM3 in
+  magnitude but 12 to 16 degrees off anti-phase. However its magnitude is set, the best residual
+  is then 11 to 13 dB below the main stage's IM3, about 6 dB of IIP3: the trim moves the
+  magnitude only, which is why the eight codes lie within 0.45 dB of each other. 8 dB needs the
+  phase error below about 9 degrees. A likely source of the phase (not yet shown by a run) is Mmain's source
+  degeneration: Mmain sees V(G) - V(S), Maux (source on VSS) sees V(GA), about V(G).
+- Attempt 1, lower baseband impedance at the gates (the f2 - f1 remix): Rbm and Rba 5 kohm,
+  Cvbm and Cvba 10 pF: IIP3 +2.35 dBm, improvement 6.26 dB.
+- Attempt 2, Maux's source on a tap of Ls (0.6 nH split in two coils), tap at 0.15 / 0.30 /
+  0.45 nH from S: improvement 5.18 / 5.97 / 6.54 dB (IIP3 +0.99 / +1.71 / +2.21 dBm).
+- Attempt 3, a phase lag in the aux's gate drive (a resistor of 100 / 200 / 400 ohm between
+  Caux and GA): improvement 6.86 / 4.89 / 2.36 dB (IIP3 +2.94 / +1.32 / -0.83 dBm); the gain
+  falls by 0.7 to 2.2 dB with it.
+
+Still 6.1 dB at the recorded design. Next candidates: a lead network instead of a lag (attempt 3
+moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re-picked code.
+
 ## Bias (bias_beta, bias_aux)
 
 9. **Pfet threshold climbs with length.** The kit's pfet_01v8 is near 0.6 V at L = 0.15 um and
