@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Fit report of hualna's main and auxiliary devices: least-squares cubic fits of Ids(Vgs).
 
-For each corner, one ngspice run sweeps Vgs of Mmain (96 um) and Maux (128 um), both nfet_01v8
-L = 0.15 um at Vds = 0.52 V (node X at tt), and fits
+For each corner, an operating point of the whole macro gives the bias; one ngspice run then
+sweeps Vgs of Mmain (96 um) and Maux (128 um), both nfet_01v8 L = 0.15 um at Vds = V(X), and fits
     Ids(Vgs0 + v) = I0 + K1 v + K2 v^2 + K3 v^3   over |v| <= window
 about each device's bias Vgs0. The window is the two-tone gate swing: two -30 dBm tones give
 10 mV peak each at a matched pin, the input's Q_in ~2 raises each to ~40 mV at the gate, so the
@@ -63,6 +63,7 @@ OP_DECK = """fit report: operating point {corner}
 .include cells/bias_aux.spice
 .include build/logic/wake_seq_tr.spice
 .include benches/fixture.spice
+Vdd VDD 0 {{vdd}}
 Vs src 0 0
 Rs src RFIN 50
 Ven EN 0 {{vdd}}

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Record the last whole sign-off run (`make record`, after `make` or `make check`).
 
-Reads build/signoff/hualna/spec/table.md and values.csv (the sign-off tool's own tables),
+Reads build/signoff/hualna/spec/table.md (the sign-off tool's own table),
 build/signoff-run.log (its verdict) and each bench run's folder (its time), and writes
 runs/signoff.md, GENERATED, naming the run (command, date, commit). It also rewrites the
 results block of README.md between the markers <!-- results --> and <!-- /results -->.
-Every figure there comes from the run; the 'netlist' column says whether it is the schematic,
-an extraction or the model.
+Every figure there comes from the run; the Netlist column, from the row's status, says whether
+it is the schematic, an extraction or the model.
 """
-import csv
 import datetime
 import os
 import re
@@ -25,18 +24,13 @@ def fail(msg):
 
 def main():
     table = os.path.join(SPEC, "table.md")
-    values = os.path.join(SPEC, "values.csv")
     log = os.path.join(ROOT, "build", "signoff-run.log")
-    for p in (table, values, log):
+    for p in (table, log):
         if not os.path.exists(p):
             fail(f"{os.path.relpath(p, ROOT)} is missing: run `make` first")
     verdict = [ln for ln in open(log).read().splitlines() if ln.startswith("SIGNOFF ")]
     if not verdict:
         fail("the run's log has no verdict line")
-    rows = {}
-    with open(values) as f:
-        for r in csv.DictReader(f):
-            rows.setdefault(r["row"], set()).add(r["netlist"])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -48,11 +42,8 @@ def main():
     if len(lines) < 3 or not lines[0].startswith("| Row"):
         fail("table.md has no table")
     head = lines[0].rstrip("|") + "| Netlist |"
-    sep = lines[1].rstrip("|") + "---|"
+    sep = lines[1].rstrip("|") + "|---|"
     out = [head, sep]
-    names = {}
-    for r in csv.DictReader(open(values)):
-        names.setdefault(r["row"], r["netlist"])
     for ln in lines[2:]:
         if not ln.startswith("|"):
             continue

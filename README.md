@@ -57,7 +57,33 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 ## Results
 
 <!-- results -->
-(filled by `make record` from the last whole sign-off run)
+From `signoff run signoff/hualna.toml` (by `make`), 2026-12-21 19:37 UTC, commit 812ac0f with uncommitted changes; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.681 | dB | ss_cold | 15.681 | 16.75 | met on the schematic | schematic |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.5018 | dB | ss_hot | 2.4529 | 3.5018 | met on the schematic | schematic |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -11.686 | dB | ss_cold | -15.42 | -11.686 | met on the schematic | schematic |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 |  | dBm |  |  |  | not measured | - |
+| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 |  | dBm |  |  |  | not measured | - |
+| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 438.52 | ns | ss_cold | 225.41 | 438.52 | met on the schematic | schematic |
+| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.29774 | uA | ff_cold temp=85 | 0.2068 | 0.29774 | met on the schematic | schematic |
+| supply power with EN high, settled, extracted transistors | at most 12 | 4.7458 | mW | tt | 4.7458 | 4.7458 | met on the schematic | schematic |
+| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 |  | dB |  |  |  | not measured | - |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 1.6887 | dBm | tt | 1.6887 | 1.6887 | met on the schematic | schematic |
+| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.081 | dB | ff_cold | 16.081 | 17.169 | met on the schematic | schematic |
+| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1156.6 | ns | ss_cold | 1156.6 | 1244.7 | met on the schematic | schematic |
+| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9695 |  | ss_hot | 1.9695 | 2.524 | met on the schematic | schematic |
+| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 240.71 | ns | ss_hot | 113.95 | 240.71 | met on the schematic | schematic |
+| mismatches between the sequencer and its reference model | at most 0 |  |  |  |  |  | not measured | - |
+| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured | - |
+| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured | - |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
+| IIP3 less that of the same stage with the auxiliary device off | at least 8 |  | dB |  |  |  | not measured (stretch) | - |
+| input 1 dB compression point at 2.44 GHz | at least -14 |  | dBm |  |  |  | not measured (stretch) | - |
+| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 4815.9 | ns | ff_hot | 4815.9 | 11378 | met on the schematic | schematic |
+| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | 9.8383e-16 | mV | ff_cold temp=85 | -5.9863e-16 | 9.8383e-16 | met on the schematic | schematic |
 <!-- /results -->
 
 ## How to build and check

@@ -16,7 +16,8 @@ not reproducible from the repository (their figures are marked so).
    (the design review's R8; the sidebands came out unequal, the sign of a second-order
    contribution). Fix: Maux's source on VSS (modified derivative superposition, the plan's
    fallback). The same sweep then reached about 7 dB (exploration), and the whole circuit gives
-   6.0 dB at the recorded code (agree, tt, commit of this note).
+   6.1 dB at the recorded code 1 (`make trim`, runs/trim.md). Both stop short of the stretch
+   row's 8 dB; the attempts are recorded below.
 2. **A quarter-width Maux cannot reach Mmain's K3.** Point derivatives and the fits agree that
    the aux's expansive K3 per um on the exponential flank (Vgs 0.60 to 0.68 V at tt) is below
    Mmain's compressive K3 per um at its bias; a 24 um Maux would need a bias near its K3 peak,
@@ -25,11 +26,12 @@ not reproducible from the repository (their figures are marked so).
    48 um best IIP3 -0.6 dBm, 96 um +2.8 dBm, 128 um +4.1 dBm, 144 um +4.6 dBm, aux off
    -4.5 dBm; 128 um keeps the aux's added capacitance and current moderate.
 3. **The fits and the two-tone disagree on the aux's optimum.** The least-squares fits over the
-   +-80 mV window (docs/fit-report.md, `make fit`) put K3_aux = -K3_main near Vgs 0.58 V for
-   128 um, while the whole-circuit two-tone is best near 0.665 to 0.68 V, where the fitted
-   K3_aux is about 3.7 times |K3_main| (tt). Cause: the main device's K2 feeding back through
-   its degeneration and the input network adds an equivalent compressive K3 of about 2.7 times
-   its own fitted K3 at -30 dBm; a bare per-device polynomial misses it. Consequence: the model
+   +-80 mV window (docs/fit-report.md, `make fit`) put K3_aux = -K3_main below Vgs 0.60 V for
+   128 um, while the whole-circuit two-tone is best near 0.665 to 0.68 V (the recorded code 1
+   gives VB_AUX 0.680 V), where the fitted K3_aux is about 4 times |K3_main| (tt). Likely
+   cause (to be shown by the model): the main device's K2 feeding back through its
+   degeneration and the input network adds an equivalent compressive K3 of about 3 times its
+   own fitted K3 at -30 dBm; a bare per-device polynomial misses it. Consequence: the model
    (not built yet) must carry K2 through the real linear network, as the plan says (R8), and the
    aux is sized from the two-tone, with the fits as the record of the devices. Open.
 4. **Mmain is only weakly compressive at the cold corners.** The fit report at each corner's
@@ -138,16 +140,37 @@ moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re
     about 1.25 V, and READY came 42 clocks later at 70.5 us (VDD 1.27 V), while the quasi-static
     gain reached 1 dB of final only at VDD 1.32 V (73.3 us): ramp_ready_lag_ns = -2825
     (ramp, tt, 2026-12-21). Cause: POK watched the bias core, but the gain is limited by the
-    cascode's and the mirrors' headroom until VDD is higher. Fix: see item 27.
+    cascode's and the mirrors' headroom until VDD is higher. Fix: item 27.
+27. **POK now also waits for the supply.** A detector in bias_beta compares VDD with a long
+    PMOS's Vsg plus a PTAT drop (a copy of the core current in the core's resistor material),
+    with about 60 mV of hysteresis, enabled by EN (1.4 to 3.0 uA on, nothing off). Threshold
+    rising / falling on a 100 us ramp of the bias cell alone: tt 1.48 / 1.42 V, ss_cold
+    1.50 / 1.46, ss_hot 1.43 / 1.37, ff_cold 1.52 / 1.46, ff_hot 1.44 / 1.38; mismatch sigma 13
+    to 15 mV (30 samples a corner, scratch runs of the bias cell). At least 116 mV below the
+    lowest own supply (ss, 1.62 V) and 85 mV above the gain's 1 dB supply. The ramp row's
+    figures are in runs/signoff.md. On the way:
+    - a 0.5/2 um reference on VGN moved the threshold from 1.38 V (ss) to 1.60 V (ff): a
+      narrow, short device shifts unlike M1; a 5/8 unit holds the ratio within 3.5%;
+    - a 2/0.35 PMOS sense pair gave 75 mV of threshold sigma; 8/4 gives 14 mV;
+    - with a 1.2 uA reference the detector drew 5.2 uA at ff 1.98 V; halved;
+    - POK glitched near VDD 0.78 V at ss_hot in 2 of 20 mismatch samples (the cell before the
+      detector did too, same seed): the comparator node rises as the start-up lets go while Y
+      still floats; Y is now clamped low while the start-up injects (none of 30 samples a
+      corner glitched between 0.7 and 1.3 V).
+28. **READY floats near 0.6 VDD below 0.6 V of supply** (ss_cold, 0.4 to 0.58 V), where no
+    device conducts more than the ramp's displacement current; the ramp bench read it as a
+    READY rise at 27 us even with POK tied low. No receiving gate on the same supply resolves
+    a level there (the kit's cells are characterised from 1.28 V), so the bench reads READY
+    from VDD = 0.9 V up, and READY carries a 5 fF gate load in every bench.
 
 ## Benches and measurement
 
-28. **Straight-line interpolation between transient points is not good enough** for a -90 dBc
+29. **Straight-line interpolation between transient points is not good enough** for a -90 dBc
     floor: -95 dBc at 1 ps steps, -76 dBc at 5 ps, when the step size follows the tone beat.
     The tone measurement integrates a local cubic (floor -188 dBc on ngspice's own output).
-29. **A bench source named like a fixture source** (Vt1, the tone and the trim bit) stopped the
+30. **A bench source named like a fixture source** (Vt1, the tone and the trim bit) stopped the
     agree deck ("device already exists"). Tones are Vtone1 and Vtone2.
-30. **B-source powers.** `x^3`, `x**3` and `pow(x,3)` return |x|^3 for negative x in ngspice 45;
+31. **B-source powers.** `x^3`, `x**3` and `pow(x,3)` return |x|^3 for negative x in ngspice 45;
     `pwr(x,3)` and `x*x*x` keep the sign (measurement tests; matters for the model's decks).
-31. **ngspice control variables swallow a following dot**: `ramp_gain_$vk.dat` reads the
+32. **ngspice control variables swallow a following dot**: `ramp_gain_$vk.dat` reads the
     variable `vk.dat`; `{$vk}` delimits it.
