@@ -39,10 +39,10 @@ let imain = v(xdut.xls.m) / (2*pi*2.44e9*0.6e-9/10)
 let imain_ma = imain*1e3
 print imain_ma
 if imain > 0.9e-3
-  tran 1p 145n 0 2p
+  tran 1p 145n 0 1p
   wrdata agree_on.dat v(RFOUT) v(RFIN) v(lmid)
   alter Raoff = 1
-  tran 1p 145n 0 2p
+  tran 1p 145n 0 1p
   wrdata agree_off.dat v(RFOUT) v(RFIN) v(lmid)
 else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"

@@ -56,6 +56,19 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 
 ## Results
 
+The technique on transistors, at tt (whole circuit, schematic, the agree bench of the run named
+below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +1.7 dBm at the recorded trim
+code; the same stage with Maux off gives -4.4 dBm, so Maux's cancellation of Mmain's K3 is worth
+6.1 dB (the stretch row asks 8 dB; the attempts are in docs/design-notes.md). The run's
+numerical floor, from a linear network on the same time steps, is -196 dBc.
+
+![gain and S11 over the band at the five corners](docs/gain_s11.png)
+![wake-up at tt: the output tone's amplitude in 10-cycle windows, and READY](docs/wake_tt.png)
+
+The plots are made by `make plots` from the same run. Every figure below is schematic
+transistors with estimated wire loads: nothing is drawn or extracted yet, and the model's rows
+are not measured (the model is not built).
+
 <!-- results -->
 From `signoff run signoff/hualna.toml` (by `make`), 2026-12-21 19:37 UTC, commit 812ac0f with uncommitted changes; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
