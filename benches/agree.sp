@@ -10,6 +10,10 @@ hualna agree: whole-circuit two-tone IIP3 at the recorded trim code, with Maux o
 * that the post script finds at its output is the run's numerical floor.
 * Window: 100 ns (a whole period of the 10 MHz spacing; both tones on whole cycles) after 45 ns
 * of settling (the coupling networks' taus are <= 20 ns).
+* Tolerances and step (design notes item 33): the linear reference shows the measurement's floor
+* but not the Newton error, which on RFOUT's 1.75 V is reltol x 1.75 V against an IM3 of about
+* 40 uV. At reltol 1e-5 the IIP3 moved with the step (+1.69, +1.45, +0.29 dBm at 2, 1, 0.5 ps);
+* at reltol 1e-6 it holds (+1.59 dBm at 1 ps, +1.60 at reltol 1e-7): reltol 1e-6, 1 ps.
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
@@ -31,7 +35,7 @@ Cl1 lmid 0 0.35p
 Rl2 lmid 0 50
 .save v(RFOUT) v(RFIN) v(lmid) v(xdut.xls.m)
 .control
-option reltol=1e-5 abstol=1e-12 vntol=1e-7
+option reltol=1e-6 abstol=1e-13 vntol=1e-8
 set wr_singlescale
 set wr_vecnames
 op
