@@ -174,3 +174,12 @@ moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re
     `pwr(x,3)` and `x*x*x` keep the sign (measurement tests; matters for the model's decks).
 32. **ngspice control variables swallow a following dot**: `ramp_gain_$vk.dat` reads the
     variable `vk.dat`; `{$vk}` delimits it.
+33. **The two-tone IIP3 moved with the time step at reltol 1e-5.** The agree bench at tt, code 1:
+    +1.69 / +1.45 / +0.29 dBm at a 2 / 1 / 0.5 ps maximum step (the aux-off stage stayed at
+    -4.40 / -4.39 / -4.35 dBm), while the linear reference's floor stayed near -180 to -196 dBc.
+    Cause: Newton's tolerance on RFOUT, reltol x 1.75 V = 17 uV, is of the order of the IM3
+    itself (about 40 uV at -63 dBc), and the linear reference converges in one iteration, so
+    its floor cannot show it. Fix: reltol 1e-6 (abstol 1e-13, vntol 1e-8) at a 1 ps step:
+    +1.59 dBm; at reltol 1e-7 +1.60 dBm (runs of the agree deck in scratch copies, 2026-12-21).
+    The first trim search (2 ps, reltol 1e-5) was run again with these settings (runs/trim.md).
+

@@ -17,5 +17,5 @@ signoff/pending.
 | R7 | Mmain near its own K3 null leaves the aux nothing to cancel | docs/fit-report.md (K3 of Mmain and Maux at each corner's own bias, `make fit`); model.improvement_db > 0 at every corner (model not built) | K3_main is compressive at all five corners but weakly at the cold ones (-15 and -12 mA/V^3 against -35 at tt): open, see design notes item 4 |
 | R8 | Second-order products through the shared Ls remix into IM3 | agree.delta_db (needs the model, not built); the shared-Ls circuit's stall (design notes item 1) | Maux's source moved to VSS (modified DS) after the stall; the fit-versus-two-tone gap (design notes item 3) shows the remix that the model must carry. delta_db pending |
 | R9 | Start-up can pass a circuit that would not start; a dead bias can pass the RF rows | startup.start_ns for the 10 ns ramp, the 100 us ramp with EN tied to VDD and EN toggled, and op_on from a zero-current nodeset; the planted fault startup_open; tests/test_dead_bias.py (the stab deck with EN held low gives no mu_min) | start_ns 114 to 241 ns over the five corners (limit 500 ns), op_on = 1 at each; the planted fault startup_open (both injection devices cut) leaves start_ns without a value, and the sign-off's faults check catches it; the dead-bias stab run gives no mu_min (imain below half its nominal) while the clean run gives one. Met |
-| R10 | The two-tone benches' numerical floor and time | agree prints floor_dbc from a linear reference network on the same time steps; the run's time per bench (runs/signoff.md) | off_ua 0.21 to 0.30 uA at 85 C over the five processes (0.30 uA at ff, limit 2 uA); settle_ns 438.5 ns at ss_cold (limit 1000 ns). Met0 |
+| R10 | The two-tone benches' numerical floor and time | agree prints floor_dbc from a linear reference network on the same time steps; the run's time per bench (runs/signoff.md) | floor_dbc -196 dBc against an IM3 of -63 dBc, so the floor is far more than 20 dB below it. The floor cannot show the Newton error, so agree was run at several tolerances and steps: at reltol 1e-5 the IIP3 moved with the step (+1.69 / +1.45 / +0.29 dBm at 2 / 1 / 0.5 ps); at reltol 1e-6 and 1 ps it holds within 0.02 dB of reltol 1e-7, and the bench now uses that (design notes item 33). Time: RUNTIME_R10. Met |
 | S1 | With EN tied to VDD, READY can rise before the gain settles | ramp bench (project row ready_after_ramp): 100 us supply ramp, EN tied to VDD, sequencer as transistor-level cells, quasi-static gain against supply | ramp_ready_lag_ns +4816 ns (ff_hot) to +11378 ns (ss_cold) over the five corners, after POK gained a supply detector (design notes items 26 to 28); before it, -2825 ns at tt and -54775 ns at ss_cold. Fixed |
