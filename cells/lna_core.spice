@@ -17,7 +17,7 @@
 * compressive K3. Maux's source is on VSS, not on the shared Ls (modified DS): with the shared
 * Ls the second-order products at 2f and f2-f1 remix into IM3, and an exploration sweep of the
 * aux bias reached about 5.5 dB of IIP3 improvement against about 7 dB with the source on VSS
-* (docs/design-notes.md, item 1; the whole circuit gives 6.1 dB at tt, agree).
+* (docs/design-notes.md, item 1; the whole circuit gives 6.0 dB at tt, agree).
 .subckt lna_core G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS
 
 * Mmain: 24 units = 96 um. 1.78 mA at tt (18.6 uA/um, Vgs 0.840 V, Vds 0.47 V), past the

@@ -57,9 +57,9 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 ## Results
 
 The technique on transistors, at tt (whole circuit, schematic, the agree bench of the run named
-below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +1.7 dBm at the recorded trim
+below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +1.6 dBm at the recorded trim
 code; the same stage with Maux off gives -4.4 dBm, so Maux's cancellation of Mmain's K3 is worth
-6.1 dB (the stretch row asks 8 dB; the attempts are in docs/design-notes.md). The run's
+6.0 dB (the stretch row asks 8 dB; the attempts are in docs/design-notes.md). The run's
 numerical floor, from a linear network on the same time steps, is -196 dBc.
 
 ![gain and S11 over the band at the five corners](docs/gain_s11.png)
@@ -70,7 +70,7 @@ transistors with estimated wire loads: nothing is drawn or extracted yet, and th
 are not measured (the model is not built).
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make`), 2026-12-21 19:37 UTC, commit 812ac0f with uncommitted changes; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make`), 2026-12-21 20:17 UTC, commit cdad6d4 with uncommitted changes; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ From `signoff run signoff/hualna.toml` (by `make`), 2026-12-21 19:37 UTC, commit
 | supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.29774 | uA | ff_cold temp=85 | 0.2068 | 0.29774 | met on the schematic | schematic |
 | supply power with EN high, settled, extracted transistors | at most 12 | 4.7458 | mW | tt | 4.7458 | 4.7458 | met on the schematic | schematic |
 | model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 |  | dB |  |  |  | not measured | - |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 1.6887 | dBm | tt | 1.6887 | 1.6887 | met on the schematic | schematic |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 1.5923 | dBm | tt | 1.5923 | 1.5923 | met on the schematic | schematic |
 | gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.081 | dB | ff_cold | 16.081 | 17.169 | met on the schematic | schematic |
 | READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1156.6 | ns | ss_cold | 1156.6 | 1244.7 | met on the schematic | schematic |
 | Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9695 |  | ss_hot | 1.9695 | 2.524 | met on the schematic | schematic |

@@ -16,7 +16,7 @@ not reproducible from the repository (their figures are marked so).
    (the design review's R8; the sidebands came out unequal, the sign of a second-order
    contribution). Fix: Maux's source on VSS (modified derivative superposition, the plan's
    fallback). The same sweep then reached about 7 dB (exploration), and the whole circuit gives
-   6.1 dB at the recorded code 1 (`make trim`, runs/trim.md). Both stop short of the stretch
+   6.0 dB at the recorded code 1 (`make trim`, runs/trim.md). Both stop short of the stretch
    row's 8 dB; the attempts are recorded below.
 2. **A quarter-width Maux cannot reach Mmain's K3.** Point derivatives and the fits agree that
    the aux's expansive K3 per um on the exponential flank (Vgs 0.60 to 0.68 V at tt) is below
@@ -59,15 +59,18 @@ not reproducible from the repository (their figures are marked so).
 ## Attempts at the stretch row iip3_improvement (>= 8 dB at tt)
 
 The row is the model's figure (the model is not built yet); the transistor two-tone (agree) prints
-the same difference, improvement_tr_db, for the whole circuit. Recorded code 1: 6.1 dB
-(IIP3 +1.69 dBm, aux off -4.40 dBm; `make trim`, runs/trim.md, 2026-12-21). Each attempt below
+the same difference, improvement_tr_db, for the whole circuit. Recorded code 1: 6.0 dB
+(IIP3 +1.59 dBm, aux off -4.39 dBm; `make trim`, runs/trim.md, 2026-12-21). Each attempt below
 is one run of `signoff sim signoff/hualna.toml agree --corner tt` in a scratch copy of the
-project at commit 459fd4c with the change named, 2026-12-21; none was adopted.
+project at commit 459fd4c with the change named, 2026-12-21; none was adopted. Those runs used
+the bench's tolerances of then (reltol 1e-5, 2 ps step), which item 33 shows to read the aux-on
+IIP3 about 0.1 dB high at this design; the attempts compare among themselves at one setting
+(the baseline there: +1.69 dBm, 6.1 dB).
 
-- Analysis first. The complex IM3 phasors of the aux-on and aux-off runs (codes 0, 4 and 7 of
-  `make trim`, read by `python3 model/im3_phase.py ON.dat OFF.dat` on each code's
-  agree_on.dat and agree_off.dat) show the aux's contribution at 90 to 97% of the main stage's IM3 in
-  magnitude but 12 to 16 degrees off anti-phase. However its magnitude is set, the best residual
+- Analysis first. The complex IM3 phasors of the aux-on and aux-off runs (codes 0, 1, 4 and 7
+  of `make trim` at the converged settings, read by `python3 model/im3_phase.py ON.dat OFF.dat`
+  on each code's agree_on.dat and agree_off.dat) show the aux's contribution at 81 to 98% of
+  the main stage's IM3 in magnitude but 12 to 17 degrees off anti-phase. However its magnitude is set, the best residual
   is then 11 to 13 dB below the main stage's IM3, about 6 dB of IIP3: the trim moves the
   magnitude only, which is why the eight codes lie within 0.45 dB of each other. 8 dB needs the
   phase error below about 9 degrees. A likely source of the phase (not yet shown by a run) is Mmain's source
@@ -80,7 +83,7 @@ project at commit 459fd4c with the change named, 2026-12-21; none was adopted.
   Caux and GA): improvement 6.86 / 4.89 / 2.36 dB (IIP3 +2.94 / +1.32 / -0.83 dBm); the gain
   falls by 0.7 to 2.2 dB with it.
 
-Still 6.1 dB at the recorded design. Next candidates: a lead network instead of a lag (attempt 3
+Still 6.0 dB at the recorded design. Next candidates: a lead network instead of a lag (attempt 3
 moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re-picked code.
 
 ## Bias (bias_beta, bias_aux)
@@ -180,6 +183,7 @@ moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re
     Cause: Newton's tolerance on RFOUT, reltol x 1.75 V = 17 uV, is of the order of the IM3
     itself (about 40 uV at -63 dBc), and the linear reference converges in one iteration, so
     its floor cannot show it. Fix: reltol 1e-6 (abstol 1e-13, vntol 1e-8) at a 1 ps step:
-    +1.59 dBm; at reltol 1e-7 +1.60 dBm (runs of the agree deck in scratch copies, 2026-12-21).
+    +1.59 dBm; at reltol 1e-7 +1.60 dBm, and at reltol 1e-6 with a 0.5 ps step +1.56 dBm (runs
+    of the agree deck in scratch copies, 2026-12-21).
     The first trim search (2 ps, reltol 1e-5) was run again with these settings (runs/trim.md).
 
