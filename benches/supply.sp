@@ -3,7 +3,9 @@ hualna supply: off current (EN low, CLK running) and supply power (EN high, sett
 * includes the logic's). RFIN through 50 ohm to ground, no tone. CLK runs at 32 MHz throughout
 * (100 ps edges, 100 ohm source). EN low until 2 us, then high (100 ps edge, 1 kohm source).
 * off_ua: mean supply current over 1.0 to 2.0 us (32 whole clock periods, EN low).
-* on_mw: mean supply power over 3.5 to 4.0 us (16 whole periods, after READY).
+* on_mw: mean supply power over 3.5 to 4.0 us (16 whole periods; READY rises near 3.53 us, so
+* the first 30 ns still hold counted clocks, whose logic current, about 6 uA, is under 0.2% of
+* the supply's 2.6 mA).
 * rfin_off_mv: RFIN's DC level with EN low (the macro holds it at 0 V through Rin).
 * The main branch current must reach half its nominal once enabled, or no power is printed.
 .include benches/fixture.spice

@@ -17,7 +17,7 @@ XRbm VB_MAIN G VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Cvbm: 1 pF on VB_MAIN filters the mirror diode's and Rbm's noise; tau with the diode's
 * 1/gm (~1.7 kohm) is ~2 ns.
 XCvbm VB_MAIN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* Cgsx: gate-source MIM beside Cgs, 150 fF, so that Cgs + Cgsx ~ 0.33 pF gives Q_in ~2 with
+* Cgsx: gate-source MIM beside Cgs, 150 fF, so that Cgs + Cgsx ~ 0.35 pF gives Q_in ~2 with
 * Lg + Ls (low Q_in keeps S11 <= -7 dB at the band edges and ff_cold).
 XCgsx G S sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
@@ -30,11 +30,13 @@ XRba VB_AUX GA VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XCvba VB_AUX VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Ccasg: decouples the cascode gate, 2 pF (an AC ground for Mcas up to 10 GHz, so mu >= 1);
-* with the diode stack's ~7 kohm, tau ~14 ns (wake-up rule <= 50 ns).
+* with the cascode replica's 11 to 20 kohm in bias_beta, tau 22 to 40 ns over the corners
+* (36 ns at tt; wake-up rule <= 50 ns).
 XCcasg CASG VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Rload: de-Qs Ld (Q = 10 alone would give ~50 dB of gain and clip the two tones): 90 ohm sets
-* the gain near 15 dB at tt, inside 11 to 20 dB over corners. Four 360 ohm legs of 5.73 um wide
+* the gain to 16.8 dB at tt and 15.7 to 16.8 dB over the band and the corners (ac), inside the
+* 11 to 20 dB the plan allows. Four 360 ohm legs of 5.73 um wide
 * res_high_po in parallel (a single leg would be shorter than it is wide); most of the DC
 * (about 75%) flows through Ld's 31 ohm loss instead.
 XRl1 VDD RFOUT VSS sky130_fd_pr__res_high_po w=5.73 l=5.06
