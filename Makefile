@@ -35,6 +35,8 @@ test: tools logic
 # stands on signoff/pending; SIGNOFF FAIL or ERROR fails the target.
 signoff: tools logic
 	@mkdir -p build
+	@{ echo "target $(MAKECMDGOALS)"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)"; \
+	   git status --porcelain --untracked-files=no 2>/dev/null | sed 's/^/changed /'; } > build/signoff-run.commit
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
 	  status=$${PIPESTATUS[0]}; \
 	  last=$$(tail -n 1 build/signoff-run.log); \

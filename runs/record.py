@@ -11,7 +11,6 @@ it is the schematic, an extraction or the model.
 import datetime
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,13 +30,17 @@ def main():
     verdict = [ln for ln in open(log).read().splitlines() if ln.startswith("SIGNOFF ")]
     if not verdict:
         fail("the run's log has no verdict line")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    stamp = os.path.join(ROOT, "build", "signoff-run.commit")
+    if not os.path.exists(stamp):
+        fail("build/signoff-run.commit is missing: run the sign-off by `make` or `make check`")
+    info = [ln.split(" ", 1) for ln in open(stamp).read().splitlines() if " " in ln]
+    target = next((v for k, v in info if k == "target"), "").strip() or "all"
+    commit = next((v for k, v in info if k == "commit"), "unknown")
+    changed = [v.split()[-1] for k, v in info if k == "changed"]
     when = datetime.datetime.fromtimestamp(os.path.getmtime(log)).strftime("%Y-%m-%d %H:%M")
-    run = (f"`signoff run signoff/hualna.toml` (by `make`), {when} UTC, commit {commit}"
-           + (" with uncommitted changes" if dirty else ""))
+    run = (f"`signoff run signoff/hualna.toml` (by `make {target}`), {when} UTC, "
+           f"commit {commit}"
+           + (f" with uncommitted changes to {', '.join(changed)}" if changed else ""))
     lines = open(table).read().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row"):
         fail("table.md has no table")
