@@ -70,7 +70,7 @@ transistors with estimated wire loads: nothing is drawn or extracted yet, and th
 are not measured (the model is not built).
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make`), 2026-12-21 20:17 UTC, commit cdad6d4 with uncommitted changes; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make signoff`), 2026-12-21 20:41 UTC, commit 6c48596; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
