@@ -100,8 +100,12 @@ def post_wake():
 
 
 def post_ramp():
-    d = os.environ.get("SIGNOFF_DIR") or ""
-    files = sorted(f for f in os.listdir(d) if f.startswith("ramp_gain_") and f.endswith(".dat"))
+    d = os.path.dirname(_path("ramp_ready.txt"))
+    try:
+        names = os.listdir(d)
+    except OSError as err:
+        raise meas.MeasError(f"ramp: cannot list {d}: {err.strerror}") from None
+    files = sorted(f for f in names if f.startswith("ramp_gain_") and f.endswith(".dat"))
     if len(files) < 2:
         raise meas.MeasError(f"ramp: {len(files)} gain files in {d}: the supply sweep did not run")
     vs, gs = [], []

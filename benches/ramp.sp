@@ -6,8 +6,8 @@ hualna ramp: EN tied to VDD on a 100 us supply ramp; READY against the settled g
 * taken quasi-statically instead: after the transient, an operating point and an AC run at
 * 2.44 GHz at each supply from 1.00 V to {vdd} in 10 mV steps give gain(VDD); the gain has
 * settled at the lowest supply above which it stays within 1 dB of its value at {vdd}, and on
-* the linear ramp that supply is reached at ramp_settle_ns. The ramp is 500 times slower than
-* the bias start-up (<= 300 ns), so the quasi-static gain is the gain at that moment.
+* the linear ramp that supply is reached at ramp_settle_ns. The ramp is over 300 times slower
+* than the bias start-up (<= 300 ns), so the quasi-static gain is the gain at that moment.
 * The post script prints ramp_ready_ns (READY's first rise, from the ramp's start),
 * ramp_settle_ns and ramp_ready_lag_ns = ramp_ready_ns - ramp_settle_ns (never negative, the
 * project's own row ready_after_ramp).

@@ -5,8 +5,9 @@ hualna wake: EN rising under a -30 dBm tone, whole circuit with its wake sequenc
 * script takes the output's amplitude in 10-cycle windows from EN's rise: settle_ns is the end
 * of the last window outside 1 dB of the final amplitude; gain_db is RFOUT against the RFIN pin
 * over the last 100 ns (after READY); ready_lag_ns is READY's rise less settle_ns.
-* The run lasts 2.3 us (READY comes about 1.5 us after EN: POK's 0.2 us, then 42 clocks). A dead bias (main branch current
-* below half its nominal at the end) gives no figures: the deck then writes no data.
+* The run lasts 2.3 us (READY comes about 1.5 us after EN: POK's 0.2 us, then 42 clocks).
+* A dead bias (main branch current below half its nominal at the end) gives no figures: the
+* deck then writes no data.
 .model wake_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/wake_seq.vvp"]
 + delay=0.6n
 .include benches/fixture.spice

@@ -208,8 +208,8 @@ XIXN xb x VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 *   ff -20 C 1.52 / 1.46   ff 85 C 1.44 / 1.38
 * mismatch: 13..15 mV sigma at every corner (30 samples each). So POK is
 * high with >= 0.116 V (8 sigma) to spare at each corner's own supply
-* (1.62, 1.8, 1.98 V) and rises 0.085 V (ff 85 C) to 0.17 V above the
-* supply at which the gain is within 1 dB of final. Draws 1.4..3.0 uA at
+* (1.62, 1.8, 1.98 V) and rises 0.07 V (ff 85 C) to 0.17 V above the
+* supply at which the gain is within 1 dB of final (ramp bench). Draws 1.4..3.0 uA at
 * the corners' own supplies (Is + I(SR)), nothing with EN low.
 XSDP sd sd VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XSCP y sd VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -51,9 +51,10 @@ XMm23 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
 * Maux: 32 units = 128 um, at about 1.8 uA/um (VB_AUX 0.68 V at tt, trim code 1), on the
-* exponential flank below its K3 peak (~0.71 V). A quarter of Mmain's width was the start; its
-* K3 per um on the flank is below Mmain's |K3| per um, and the whole-circuit two-tone over
-* 48 / 96 / 128 / 144 um settled on 128 um (design notes, item 2). Source on VSS (modified DS,
+* exponential flank below its K3 peak (~0.71 V). A quarter of Mmain's width was the start; the
+* whole-circuit two-tone over 48 / 96 / 128 / 144 um settled on 128 um (design notes, item 2).
+* The fits alone would ask for less (fitted K3_aux is 4x |K3_main| at tt, docs/fit-report.md):
+* the gap is the second-order remix that the fits miss (design notes, item 3). Source on VSS (modified DS,
 * see above).
 XMa1 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa2 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16

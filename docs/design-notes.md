@@ -18,11 +18,14 @@ not reproducible from the repository (their figures are marked so).
    fallback). The same sweep then reached about 7 dB (exploration), and the whole circuit gives
    6.0 dB at the recorded code 1 (`make trim`, runs/trim.md). Both stop short of the stretch
    row's 8 dB; the attempts are recorded below.
-2. **A quarter-width Maux cannot reach Mmain's K3.** Point derivatives and the fits agree that
-   the aux's expansive K3 per um on the exponential flank (Vgs 0.60 to 0.68 V at tt) is below
-   Mmain's compressive K3 per um at its bias; a 24 um Maux would need a bias near its K3 peak,
-   the flat region where the trim does nothing (R4). Fix: Maux of 32 units (128 um), biased at
-   about 2 uA/um (Vgs ~0.67 V at tt), on the flank. Exploration sweeps at tt with RL = 90 ohm:
+2. **A quarter-width Maux cannot reach Mmain's K3.** Point derivatives of one 10 um device at
+   tt (exploration) put the aux's expansive gm3/6 on the exponential flank (Vgs 0.60 to 0.68 V)
+   at 0.6 to 1.5 mA/V^3 per um, near or below the main's -1.2 mA/V^3 per um at the exploration's main
+   bias of 0.86 V; a 24 um Maux would need a bias near its K3 peak, the flat region where the
+   trim does nothing (R4). The fits over the +-80 mV window at the real bias (Mmain at 0.84 V)
+   later gave a much smaller main K3 (items 3 and 4), so what sized Maux is the whole-circuit
+   two-tone, not the fits. Fix: Maux of 32 units (128 um), biased at about 2 uA/um (Vgs ~0.67 V
+   at tt), on the flank. Exploration sweeps at tt with RL = 90 ohm:
    48 um best IIP3 -0.6 dBm, 96 um +2.8 dBm, 128 um +4.1 dBm, 144 um +4.6 dBm, aux off
    -4.5 dBm; 128 um keeps the aux's added capacitance and current moderate.
 3. **The fits and the two-tone disagree on the aux's optimum.** The least-squares fits over the
@@ -150,7 +153,8 @@ moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re
     rising / falling on a 100 us ramp of the bias cell alone: tt 1.48 / 1.42 V, ss_cold
     1.50 / 1.46, ss_hot 1.43 / 1.37, ff_cold 1.52 / 1.46, ff_hot 1.44 / 1.38; mismatch sigma 13
     to 15 mV (30 samples a corner, scratch runs of the bias cell). At least 116 mV below the
-    lowest own supply (ss, 1.62 V) and 85 mV above the gain's 1 dB supply. The ramp row's
+    lowest own supply (ss, 1.62 V) and at least 70 mV above the gain's 1 dB supply (ff_hot:
+    1.44 V against 1.37 V; 140 to 170 mV at the other corners; ramp_settle_vdd in runs/signoff.md). The ramp row's
     figures are in runs/signoff.md. On the way:
     - a 0.5/2 um reference on VGN moved the threshold from 1.38 V (ss) to 1.60 V (ff): a
       narrow, short device shifts unlike M1; a 5/8 unit holds the ratio within 3.5%;
