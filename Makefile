@@ -1,28 +1,21 @@
-# hualna: build, test and sign-off.
-#   make            build everything from source and run the sign-off (signoff run, whole)
-#   make check      what CI runs: build, unit tests, the whole sign-off, the pending list
-#   make test       unit tests only (measurement code, fitter, sequencer)
-#   make trim       the trim search at tt (records runs/trim.md, writes trim/codes.spice)
-#   make fit        the fit report of Mmain and Maux (docs/fit-report.md)
-#   make logic      the sequencer's d_cosim object and transistor-level netlist (build/logic)
-#   make record     runs/signoff.md and the README's results from the last whole sign-off run
-#   make plots      the datasheet's PNG plots from the last whole sign-off run (needs matplotlib)
-# Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is pending.
+# hualna build, test and sign-off
 
 SHELL := /bin/bash
 
 include logic/Makefile
+include layout/Makefile
+.DEFAULT_GOAL := all
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIG := signoff/hualna.toml
+CONFIGS := signoff/lna_core.toml signoff/hualna.toml
 
-.PHONY: all check test signoff pending trim fit record plots tools clean
+.PHONY: all check test signoff pending trim mismatch fit record plots tools clean
 
 all: signoff
 
 tools:
-	@for t in ngspice iverilog yosys $(SIGNOFF) $(PYTHON); do \
+	@for t in ngspice iverilog yosys magic netgen klayout $(SIGNOFF) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || \
 	  { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
@@ -31,16 +24,19 @@ test: tools logic
 	$(PYTHON) -m pytest -q tests
 	tests/logic/run.sh
 
-# The whole sign-off; its last line is the verdict. SIGNOFF OPEN (exit 0) means every failure
-# stands on signoff/pending; SIGNOFF FAIL or ERROR fails the target.
-signoff: tools logic
+# every configuration, each ending SIGNOFF PASS or OPEN (OPEN: every failure is pending)
+signoff: tools logic layout
 	@mkdir -p build
 	@{ echo "target $(MAKECMDGOALS)"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)"; \
 	   git status --porcelain --untracked-files=no 2>/dev/null | sed 's/^/changed /'; } > build/signoff-run.commit
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
+	@for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$n.log; \
 	  status=$${PIPESTATUS[0]}; \
-	  last=$$(tail -n 1 build/signoff-run.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+	  last=$$(tail -n 1 build/signoff-$$n.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || exit $$status ;; \
+	    *) echo "make: $$c ended without a verdict of PASS or OPEN" >&2; exit 1 ;; esac; \
+	done
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
@@ -48,17 +44,21 @@ pending:
 
 check: test signoff pending
 
-trim: tools logic
+# records of long runs, kept in runs/
+trim: tools logic layout
 	$(PYTHON) trim/pick.py
 
-fit: tools
-	$(PYTHON) model/fit_report.py --out docs/fit-report.md
+mismatch: tools logic layout
+	$(PYTHON) runs/mismatch.py
 
-plots:
-	$(PYTHON) docs/plots.py
+fit: tools logic
+	$(PYTHON) model/fit_report.py --out doc/fit-report.md
 
 record:
 	$(PYTHON) runs/record.py
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

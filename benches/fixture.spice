@@ -1,11 +1,6 @@
-* Common bench fixture of hualna (included by every deck; the deck adds RF source, EN, CLK and
-* the wake sequencer's definition, and the supply
-* source Vdd: {vdd} from the corner, or a ramp).
-* - the macro with its coil models, from the project's files;
-* - the recorded trim code of this corner (trim/codes.spice, picked by corner_id), driven onto
-*   TRIM2..0 as static logic levels through 1 kohm;
-* - RFOUT loaded by the next stage's gate, 150 fF; READY by a logic gate's input and its
-*   wire, 5 fF;
+* hualna bench fixture
+
+* recorded trim code of this corner
 .include trim/codes.spice
 .include cells/ind_q10.spice
 .include cells/hualna.spice
@@ -15,6 +10,20 @@ Vt1 t1s 0 {trim_b1*vdd}
 Rt1 t1s TRIM1 1k
 Vt0 t0s 0 {trim_b0*vdd}
 Rt0 t0s TRIM0 1k
-Cload RFOUT 0 150f
-Cready READY 0 5f
-XDUT RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD 0 hualna
+
+* bond wires from the board's VDD and ground to the macro's pads (VDDM, VSSM)
+* With bond = 0 each wire is bypassed by 1 uohm, so the supply is ideal. A deck sets bond = 1
+* (alterparam and reset) for its bond-wire case: 1 nH and 0.1 ohm on each supply.
+.param bond = 0
+.subckt bondwire a b
+Lw a m 1n
+Rw m b 0.1
+Rbyp a b {bond > 0.5 ? 1e12 : 1e-6}
+.ends bondwire
+XBVDD VDD VDDM bondwire
+XBVSS VSSM 0 bondwire
+
+* next stage and READY's receiver, on the macro's own ground
+Cload RFOUT VSSM 150f
+Cready READY VSSM 5f
+XDUT RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDDM VSSM hualna

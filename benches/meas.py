@@ -322,6 +322,29 @@ def two_tone_floor(t, v, f1, f2, t0, t1):
             "floor_hi_dbc": r["im3_hi_dbc"]}
 
 
+def tone_gains(t, v_ref, v_outs, f, t0, t1):
+    """Gain in dB of each of v_outs against v_ref at the tone f over [t0, t1]
+    (whole periods of f): 20 log10 |A_out / A_ref|, one value per output."""
+    a_ref = tone_amplitude(t, v_ref, f, t0, t1)
+    if a_ref == 0:
+        raise MeasError(f"tone_gains: no tone at {f:.6g} Hz in the reference")
+    return [float(db20(tone_amplitude(t, v, f, t0, t1) / a_ref)) for v in v_outs]
+
+
+def linear_iip3_change(d_gain_db, d_drive_db):
+    """IIP3 change in dB that linear changes alone give, at a fixed cubic coefficient.
+
+    With the input-to-output gain G and the main device's gate drive A (both per input
+    volt), IM3 at the output goes as K3 A^3 and the fundamental as G, so
+    IIP3 = const + G_dB / 2 - 1.5 A_dB. For the change from one stage to another:
+    d_gain_db / 2 - 1.5 d_drive_db.
+    """
+    for name, x in (("gain change", d_gain_db), ("drive change", d_drive_db)):
+        if not math.isfinite(x):
+            raise MeasError(f"linear_iip3_change: {name} is not finite")
+    return 0.5 * d_gain_db - 1.5 * d_drive_db
+
+
 # ---------------------------------------------------------------- time domain
 
 def settle_grid(t, f, t_en, n_cycles=10):
@@ -412,15 +435,16 @@ def s11_db(f, v_rfin, vs, f_lo, f_hi):
     return val, float(f[mask][i])
 
 
-def gain_db(f, v_out, v_in, f_lo, f_hi):
-    """Least voltage gain over [f_lo, f_hi]: 20 log10 |Vout/Vin|. Returns (dB, Hz)."""
+def gain_db(f, v_out, v_in, f_lo, f_hi, kind="min"):
+    """Least (kind="min") or greatest (kind="max") voltage gain over [f_lo, f_hi]:
+    20 log10 |Vout/Vin|. Returns (dB, Hz)."""
     f, mask = _band(f, f_lo, f_hi)
     vo = _finite("v_out", np.asarray(v_out, dtype=complex))
     vi = _finite("v_in", np.asarray(v_in, dtype=complex))
     _same_length(f, v_out=vo, v_in=vi)
     if np.any(vi[mask] == 0):
         raise MeasError("gain: input voltage is zero in the band")
-    i, val = worst(db20(vo[mask] / vi[mask]), "min")
+    i, val = worst(db20(vo[mask] / vi[mask]), kind)
     return val, float(f[mask][i])
 
 

@@ -17,7 +17,8 @@ BAND = (2.400e9, 2.4835e9)          # the specification's band
 F_NF = 2.44e9                       # NF at the band centre
 STAB_BAND = (0.1e9, 10e9)           # mu from 0.1 to 10 GHz
 F1, F2, PIN = 2.440e9, 2.450e9, -30.0   # two tones of -30 dBm available power each
-TT_T0, TT_T1 = 45e-9, 145e-9        # two-tone window: 100 ns (whole 10 MHz period) after 45 ns
+TT_WINDOW = 100e-9                  # two-tone window: the last 10 MHz period of the run
+TT_SETTLE_MIN = 20e-9               # least settling ahead of it
 F_WAKE = 2.44e9
 RAMP_S = 100e-6                     # benches/ramp.sp: the supply ramps 0 to vdd in 100 us
 
@@ -34,13 +35,23 @@ def _tran(path, *nodes):
     return [meas.vector(data, "time", path)] + [meas.vector(data, n, path) for n in nodes]
 
 
-def post_ac():
-    p = _path("ac.dat")
+def _ac_case(name, tag):
+    p = _path(f"{name}.dat")
     d = meas.read_wrdata(p)
     f = meas.vector(d, "frequency", p)
     g, gf = meas.gain_db(f, meas.vector(d, "v(rfout)", p), meas.vector(d, "v(rfin)", p), *BAND)
     s, sf = meas.s11_db(f, meas.vector(d, "v(rfin)", p), meas.vector(d, "v(src)", p), *BAND)
-    return [("gain_db", g), ("gain_hz", gf), ("s11_db", s), ("s11_hz", sf)]
+    p = _path(f"{name}_wide.dat")
+    d = meas.read_wrdata(p)
+    f = meas.vector(d, "frequency", p)
+    pk, pkf = meas.gain_db(f, meas.vector(d, "v(rfout)", p), meas.vector(d, "v(rfin)", p),
+                           *STAB_BAND, kind="max")
+    return [(f"gain{tag}_db", g), (f"gain{tag}_hz", gf), (f"s11{tag}_db", s),
+            (f"s11{tag}_hz", sf), (f"peak{tag}_db", pk), (f"peak{tag}_hz", pkf)]
+
+
+def post_ac():
+    return _ac_case("ac", "") + _ac_case("ac_bond", "_bond")
 
 
 def post_noise():
@@ -53,27 +64,58 @@ def post_noise():
     return [("nf_db", nf)]
 
 
-def post_stab():
-    p1, p2 = _path("stab1.dat"), _path("stab2.dat")
+def _stab_case(name, tag):
+    p1, p2 = _path(f"{name}1.dat"), _path(f"{name}2.dat")
     d1, d2 = meas.read_wrdata(p1), meas.read_wrdata(p2)
     f = meas.vector(d1, "frequency", p1)
     s = meas.s_matrix(meas.vector(d1, "v(rfin)", p1), meas.vector(d1, "v(rfout)", p1),
                       meas.vector(d2, "v(rfin)", p2), meas.vector(d2, "v(rfout)", p2))
     m, mf = meas.mu_min(f, s, *STAB_BAND)
-    return [("mu_min", m), ("mu_hz", mf)]
+    return [(f"mu{tag}_min", m), (f"mu{tag}_hz", mf)]
+
+
+def post_stab():
+    return _stab_case("stab", "") + _stab_case("stab_bond", "_bond")
+
+
+def _agree_run(name, tag):
+    t, vo, vi, vl, vg, vs = _tran(_path(name), "v(rfout)", "v(rfin)", "v(lmid)",
+                                  "v(xdut.g)", "v(xdut.s)")
+    t1 = t[-1]
+    t0 = t1 - TT_WINDOW
+    if t0 < TT_SETTLE_MIN:
+        raise meas.MeasError(f"agree: {name} ends at {t1:.4g} s, too short for a "
+                             f"{TT_WINDOW:.3g} s window after settling")
+    r = meas.two_tone(t, vo, F1, F2, t0, t1, PIN)
+    fl = meas.two_tone_floor(t, vl, F1, F2, t0, t1)
+    gain, drive = meas.tone_gains(t, vi, [vo, vg - vs], F1, t0, t1)
+    return [(tag + "iip3_dbm", r["iip3_dbm"]), (tag + "im3_dbc", r["im3_dbc"]),
+            (tag + "fund_dbv", r["fund_dbv"]), (tag + "floor_dbc", fl["floor_dbc"]),
+            (tag + "gain_db", gain), (tag + "drive_db", drive)]
+
+
+def improvement(on, off):
+    """IIP3 improvement of Maux, its linear part and the rest (the cancellation), from the
+    figures of the aux-on run (no prefix) and the aux-off run (auxoff_)."""
+    total = on["iip3_dbm"] - off["auxoff_iip3_dbm"]
+    linear = meas.linear_iip3_change(on["gain_db"] - off["auxoff_gain_db"],
+                                     on["drive_db"] - off["auxoff_drive_db"])
+    return [("improvement_tr_db", total), ("improvement_linear_db", linear),
+            ("cancellation_db", total - linear)]
 
 
 def post_agree():
-    out = []
-    for tag, name in (("", "agree_on.dat"), ("auxoff_", "agree_off.dat")):
-        t, vo, vl = _tran(_path(name), "v(rfout)", "v(lmid)")
-        r = meas.two_tone(t, vo, F1, F2, TT_T0, TT_T1, PIN)
-        fl = meas.two_tone_floor(t, vl, F1, F2, TT_T0, TT_T1)
-        out += [(tag + "iip3_dbm", r["iip3_dbm"]), (tag + "im3_dbc", r["im3_dbc"]),
-                (tag + "fund_dbv", r["fund_dbv"]), (tag + "floor_dbc", fl["floor_dbc"])]
-    on = dict(out)
-    out.append(("improvement_tr_db", on["iip3_dbm"] - on["auxoff_iip3_dbm"]))
-    return out
+    on = _agree_run("agree_on.dat", "")
+    off = _agree_run("agree_off.dat", "auxoff_")
+    return on + off + improvement(dict(on), dict(off))
+
+
+def post_agree_on():
+    return _agree_run("agree_on.dat", "")
+
+
+def post_agree_off():
+    return _agree_run("agree_off.dat", "auxoff_")
 
 
 def post_wake():
@@ -130,7 +172,8 @@ def post_ramp():
 
 
 BENCHES = {"ac": post_ac, "noise": post_noise, "stab": post_stab, "agree": post_agree,
-           "wake": post_wake, "ramp": post_ramp}
+           "agree_on": post_agree_on, "agree_off": post_agree_off, "wake": post_wake,
+           "ramp": post_ramp}
 
 
 def main(argv):

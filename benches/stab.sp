@@ -1,9 +1,4 @@
-hualna stab: Edwards-Sinsky mu of the two-port RFIN to RFOUT, 0.1 to 10 GHz
-* Two AC runs with 50-ohm ports at RFIN (source EMF E1) and at RFOUT (E2, through a bench DC
-* block), the 150 fF gate load in place: run 1 drives port 1, run 2 port 2. The post script forms
-* S11 = 2 V1/E1 - 1, S21 = 2 V2/E1, S12 = 2 V1/E2, S22 = 2 V2/E2 - 1 and mu. A dead bias (main
-* branch current below half its nominal 1.8 mA) writes no data: an unbiased two-port is passive
-* and would show mu > 1.
+hualna stab: Edwards-Sinsky mu of RFIN to RFOUT, ideal supply and bond wires
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
@@ -16,15 +11,17 @@ Ven ens 0 {vdd}
 Ren ens EN 1k
 Vclk clks 0 0
 Rclk clks CLK 1k
-.save v(RFIN) v(RFOUT) v(xdut.xls.m)
+.save v(RFIN) v(RFOUT) v(xdut.xls.m) v(VSSM)
 .control
+set wr_singlescale
+set wr_vecnames
+
+* ideal supply
+* An unbiased two-port is passive and shows mu > 1, so a dead bias writes no data.
 op
-let imain = v(xdut.xls.m) / (2*pi*2.44e9*0.6e-9/10)
-let imain_ma = imain*1e3
+let imain_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
 print imain_ma
-if imain > 0.9e-3
-  set wr_singlescale
-  set wr_vecnames
+if imain_ma > 0.9
   ac dec 40 0.1e9 10e9
   wrdata stab1.dat v(RFIN) v(RFOUT)
   alter @Vs[acmag] = 0
@@ -34,5 +31,27 @@ if imain > 0.9e-3
 else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
+
+* bond wires on VDD and VSS
+alterparam bond = 1
+reset
+alter @Vs[acmag] = 1
+alter @Vp2[acmag] = 0
+op
+let imain_bond_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
+print imain_bond_ma
+if imain_bond_ma > 0.9
+  ac dec 40 0.1e9 10e9
+  wrdata stab_bond1.dat v(RFIN) v(RFOUT)
+  alter @Vs[acmag] = 0
+  alter @Vp2[acmag] = 1
+  ac dec 40 0.1e9 10e9
+  wrdata stab_bond2.dat v(RFIN) v(RFOUT)
+else
+  echo "bias dead with bond wires; no figures"
+end
+
+* CPU seconds for the run record
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

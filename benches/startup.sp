@@ -143,5 +143,8 @@ if vecmin(started) > 0.5
 else
   echo "startup: FAILED, a case never started; no start_ns"
 end
+
+* CPU seconds for the run record
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -20,11 +20,11 @@ Ven ens 0 pwl(0 0 100n 0 100.1n {vdd})
 Ren ens EN 1k
 Vclk clks 0 pulse(0 {vdd} 7n 100p 100p {15.625n-100p} 31.25n)
 Rclk clks CLK 100
-.save v(RFOUT) v(RFIN) v(EN) v(READY) v(xdut.xls.m)
+.save v(RFOUT) v(RFIN) v(EN) v(READY) v(xdut.xls.m) v(VSSM)
 .control
 option reltol=1e-4
 tran 10p 2.3u 0 10p
-let imain = v(xdut.xls.m) / (2*pi*2.44e9*0.6e-9/10)
+let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
 meas tran imain_end avg imain from=2.2u to=2.3u
 let imain_ma = imain_end*1e3
 print imain_ma
@@ -35,5 +35,8 @@ if imain_end > 0.9e-3
 else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
+
+* CPU seconds for the run record
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -17,13 +17,13 @@
 * compressive K3. Maux's source is on VSS, not on the shared Ls (modified DS): with the shared
 * Ls the second-order products at 2f and f2-f1 remix into IM3, and an exploration sweep of the
 * aux bias reached about 5.5 dB of IIP3 improvement against about 7 dB with the source on VSS
-* (docs/design-notes.md, item 1; the whole circuit gives 6.0 dB at tt, agree).
+* (doc/design-notes.md, item 1; the whole circuit gives 6.0 dB at tt, agree).
 .subckt lna_core G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS
 
 * Mmain: 24 units = 96 um. 1.78 mA at tt (18.6 uA/um, Vgs 0.840 V, Vds 0.47 V), past the
 * gm3 zero crossing (~0.80 V at tt): its K3 fitted over the +-80 mV two-tone swing is
 * compressive at every corner, -35 mA/V^3 at tt but only -12 to -15 at the cold corners
-* (docs/fit-report.md; design review R7 is open on it). gm (fitted K1) 19 mS; with the
+* (doc/fit-report.md; design review R7 is open on it). gm (fitted K1) 19 mS; with the
 * 150 fF gate-source MIM, Q_in ~2 at 2.44 GHz.
 XMm1 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm2 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -53,7 +53,7 @@ XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 * Maux: 32 units = 128 um, at about 1.8 uA/um (VB_AUX 0.68 V at tt, trim code 1), on the
 * exponential flank below its K3 peak (~0.71 V). A quarter of Mmain's width was the start; the
 * whole-circuit two-tone over 48 / 96 / 128 / 144 um settled on 128 um (design notes, item 2).
-* The fits alone would ask for less (fitted K3_aux is 4x |K3_main| at tt, docs/fit-report.md):
+* The fits alone would ask for less (fitted K3_aux is 4x |K3_main| at tt, doc/fit-report.md):
 * the gap is the second-order remix that the fits miss (design notes, item 3). Source on VSS (modified DS,
 * see above).
 XMa1 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -144,11 +144,4 @@ XMsm VB_MAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58
 XMsa VB_AUX ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
 XMsc CASG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* Estimated wire loads of the undrawn core (removed once the core is drawn and extracted):
-* about 0.1 fF/um of metal1-2 over 50 to 100 um runs.
-Cw_g G VSS 10f
-Cw_ga GA VSS 5f
-Cw_s S VSS 10f
-Cw_x X VSS 10f
-Cw_o RFOUT VSS 10f
 .ends lna_core

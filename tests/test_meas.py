@@ -445,3 +445,37 @@ def test_im3_phase_from_transient():
         for z in (lo, hi):
             assert abs(z.imag) < 1e-9
             assert z.real == pytest.approx(0.75 * c3 * 1e-3, rel=1e-6)
+
+
+def test_tone_gains_known_ratios():
+    t = np.linspace(0, 100e-9, 200001)
+    f = 2.44e9
+    vin = 0.01 * np.cos(2 * np.pi * f * t) + 0.01 * np.cos(2 * np.pi * 2.45e9 * t)
+    out = 0.063 * np.cos(2 * np.pi * f * t + 1.0)
+    drive = 0.005 * np.cos(2 * np.pi * f * t - 0.3)
+    g, d = meas.tone_gains(t, vin, [out, drive], f, 0.0, 100e-9)
+    assert g == pytest.approx(20 * math.log10(6.3), abs=1e-4)
+    assert d == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    with pytest.raises(MeasError):
+        meas.tone_gains(t, 0 * vin, [out], f, 0.0, 100e-9)
+
+
+def test_linear_iip3_change_signs_and_weights():
+    assert meas.linear_iip3_change(2.0, 0.0) == pytest.approx(1.0)
+    assert meas.linear_iip3_change(0.0, -1.0) == pytest.approx(1.5)
+    assert meas.linear_iip3_change(0.88, -0.23) == pytest.approx(0.785)
+    assert meas.linear_iip3_change(-0.88, 0.23) == pytest.approx(-0.785)
+    with pytest.raises(MeasError):
+        meas.linear_iip3_change(float("nan"), 0.0)
+
+
+def test_gain_greatest_in_band():
+    f = np.linspace(1e9, 3e9, 21)
+    vo = np.array([1.0 + 0.1 * k for k in range(21)])
+    g, gf = meas.gain_db(f, vo, np.ones(21), 1e9, 3e9, kind="max")
+    assert g == pytest.approx(20 * math.log10(3.0))
+    assert gf == pytest.approx(3e9)
+    g, gf = meas.gain_db(f, vo[::-1], np.ones(21), 1e9, 3e9, kind="max")
+    assert gf == pytest.approx(1e9)
+    with pytest.raises(MeasError):
+        meas.gain_db(f, vo, np.ones(21), 1e9, 3e9, kind="median")

@@ -2,7 +2,7 @@
 """Datasheet plots of hualna from the last whole sign-off run (`make plots`, after `make`).
 
 Reads the benches' data in build/signoff/hualna/spec/ (ac at every corner; wake at tt) and
-writes docs/gain_s11.png and docs/wake_tt.png (GENERATED; small PNGs for the README).
+writes doc/gain_s11.png and doc/wake_tt.png (GENERATED; small PNGs for the README).
 Needs matplotlib (plots only; nothing in the sign-off imports it).
 """
 import os
@@ -56,7 +56,7 @@ def main():
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "docs", "wake_tt.png"))
-    print("wrote docs/gain_s11.png and docs/wake_tt.png")
+    print("wrote doc/gain_s11.png and doc/wake_tt.png")
 
 
 if __name__ == "__main__":

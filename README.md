@@ -52,18 +52,18 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 | model/ | fitter and fit report (the Verilog-A model comes next) |
 | trim/ | recorded trim codes and their generator (`make trim`) |
 | signoff/ | sign-off configuration, the locked limits (copied unchanged), the pending list |
-| docs/ | design notes, review table, fit report |
+| doc/ | design notes, review table, fit report |
 
 ## Results
 
 The technique on transistors, at tt (whole circuit, schematic, the agree bench of the run named
 below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +1.6 dBm at the recorded trim
 code; the same stage with Maux off gives -4.4 dBm, so Maux's cancellation of Mmain's K3 is worth
-6.0 dB (the stretch row asks 8 dB; the attempts are in docs/design-notes.md). The run's
+6.0 dB (the stretch row asks 8 dB; the attempts are in doc/design-notes.md). The run's
 numerical floor, from a linear network on the same time steps, is -196 dBc.
 
-![gain and S11 over the band at the five corners](docs/gain_s11.png)
-![wake-up at tt: the output tone's amplitude in 10-cycle windows, and READY](docs/wake_tt.png)
+![gain and S11 over the band at the five corners](doc/gain_s11.png)
+![wake-up at tt: the output tone's amplitude in 10-cycle windows, and READY](doc/wake_tt.png)
 
 The plots are made by `make plots` from the same run. Every figure below is schematic
 transistors with estimated wire loads: nothing is drawn or extracted yet, and the model's rows

@@ -29,7 +29,7 @@ not reproducible from the repository (their figures are marked so).
    48 um best IIP3 -0.6 dBm, 96 um +2.8 dBm, 128 um +4.1 dBm, 144 um +4.6 dBm, aux off
    -4.5 dBm; 128 um keeps the aux's added capacitance and current moderate.
 3. **The fits and the two-tone disagree on the aux's optimum.** The least-squares fits over the
-   +-80 mV window (docs/fit-report.md, `make fit`) put K3_aux = -K3_main below Vgs 0.60 V for
+   +-80 mV window (doc/fit-report.md, `make fit`) put K3_aux = -K3_main below Vgs 0.60 V for
    128 um, while the whole-circuit two-tone is best near 0.665 to 0.68 V (the recorded code 1
    gives VB_AUX 0.680 V), where the fitted K3_aux is about 4 times |K3_main| (tt). Likely
    cause (to be shown by the model): the main device's K2 feeding back through its
