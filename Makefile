@@ -25,7 +25,7 @@ test: tools logic
 	tests/logic/run.sh
 
 # every configuration, each ending SIGNOFF PASS or OPEN (OPEN: every failure is pending)
-signoff: tools logic layout
+signoff: tools logic layout-all
 	@mkdir -p build
 	@{ echo "target $(MAKECMDGOALS)"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)"; \
 	   git status --porcelain --untracked-files=no 2>/dev/null | sed 's/^/changed /'; } > build/signoff-run.commit
@@ -45,10 +45,10 @@ pending:
 check: test signoff pending
 
 # records of long runs, kept in runs/
-trim: tools logic layout
+trim: tools logic layout-all
 	$(PYTHON) trim/pick.py
 
-mismatch: tools logic layout
+mismatch: tools logic layout-all
 	$(PYTHON) runs/mismatch.py
 
 fit: tools logic

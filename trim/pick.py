@@ -71,32 +71,50 @@ def one_stage(deck, keep):
     return "\n".join(lines[:on] + lines[off:end] + lines[end:])
 
 
-def run_case(corner, code, files, schematic):
+def figures(path):
+    try:
+        text = open(path).read()
+    except OSError:
+        return {}
+    return {k: float(v) for k, v in re.findall(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$", text, re.M)}
+
+
+def run_case(corner, code, snapshot, schematic, resume):
     tag = "off" if code is None else f"code{code}"
+    stage = "off" if code is None else "on"
     d = os.path.join(ROOT, "build", "trim", f"{corner}_{tag}")
-    copy_project(d, files)
+    post = os.path.join(d, "build", "signoff", "hualna.sim.agree", "spec", "agree", corner,
+                        "post.log")
+    want = "auxoff_iip3_dbm" if stage == "off" else "iip3_dbm"
+    if resume and want in figures(post):
+        print(f"trim: {corner} {tag} kept from the earlier run", flush=True)
+        return corner, code, figures(post), "kept", 0
+
+    # copy the snapshot, set the code, keep one stage of the two-tone
+    if os.path.exists(d):
+        shutil.rmtree(d)
+    shutil.copytree(snapshot, d, symlinks=True)
+    tr = os.path.join(d, "build", "logic", "wake_seq_tr.spice")
+    open(tr, "w").write(open(tr).read().replace(snapshot, d))
     with open(os.path.join(d, "trim", "codes.spice"), "w") as f:
         f.write(CODES_FILE.format(how=f"Trial copy of the trim search: code {code} everywhere.",
                                   tt=code or 0, ss=code or 0, ff=code or 0))
     deck = os.path.join(d, "benches", "agree.sp")
-    stage = "off" if code is None else "on"
     text = one_stage(open(deck).read(), stage)
     open(deck, "w").write(text)
     toml = os.path.join(d, "signoff", "hualna.toml")
-    text = open(toml).read()
-    text = text.replace('post = "python3 benches/post.py agree"',
-                        f'post = "python3 benches/post.py agree_{stage}"')
+    text = open(toml).read().replace('post = "python3 benches/post.py agree"',
+                                     f'post = "python3 benches/post.py agree_{stage}"')
     open(toml, "w").write(text)
+
     cmd = ["signoff", "sim", "signoff/hualna.toml", "agree", "--corner", corner]
     if schematic:
         cmd.append("--schematic")
     print(f"trim: {corner} {tag} started", flush=True)
     r = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
     first = r.stdout.splitlines()[0] if r.stdout else (r.stderr.strip().splitlines() or [""])[0]
-    figs = {k: float(v) for k, v in
-            re.findall(r"([a-z_0-9]+)=([-+0-9.eE]+)", first.split(":", 1)[-1])}
     print(f"trim: {corner} {tag} done: {first[:160]}", flush=True)
-    return corner, code, figs, first, r.returncode
+    return corner, code, figures(post), first, r.returncode
 
 
 def fmt(x, digits=2):
@@ -105,14 +123,19 @@ def fmt(x, digits=2):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--jobs", type=int, default=6)
+    ap.add_argument("--jobs", type=int, default=5)
     ap.add_argument("--extracted", action="store_true",
                     help="simulate the extracted core (default: the schematic core)")
+    ap.add_argument("--resume", action="store_true",
+                    help="keep each run whose folder already holds its figures")
     a = ap.parse_args()
-    files = project_files()
+    snapshot = os.path.join(ROOT, "build", "trim", "project")
+    print(f"trim: snapshot of the project in {snapshot}", flush=True)
+    copy_project(snapshot, project_files())
     cases = [(c, None) for c in CORNERS] + [(c, k) for c in CORNERS for k in CODES]
     with cf.ThreadPoolExecutor(a.jobs) as ex:
-        results = list(ex.map(lambda ck: run_case(*ck, files, not a.extracted), cases))
+        results = list(ex.map(lambda ck: run_case(*ck, snapshot, not a.extracted, a.resume),
+                              cases))
     off = {c: f for c, k, f, _, _ in results if k is None and "auxoff_iip3_dbm" in f}
     on = {(c, k): f for c, k, f, _, _ in results if k is not None and "iip3_dbm" in f}
     fails = {(c, k): (first, rc) for c, k, f, first, rc in results

@@ -5,28 +5,23 @@ radio that must hear its own link through a nearby phone's and router's blockers
 is an IIP3 of -5 dBm or better at 11 dB of gain or more, reached by derivative superposition: a
 sub-threshold auxiliary nfet_01v8 shares the drain of the main nfet_01v8 of an inductively
 degenerated cascode stage, and its expansive third-order coefficient cancels the main device's
-compressive one. The auxiliary bias is a threshold replica less a trimmed, PTAT offset, so the
-cancellation point follows process and temperature; a 3-bit static trim removes what tracking
-leaves. Every block is hand-written SPICE on the kit's devices; the wake sequencer is
-SystemVerilog, simulated through d_cosim and, for its supply current, as the kit's
-transistor-level standard cells.
-
-This is the first cut: the whole circuit as schematic transistors with estimated wire loads,
-met at every corner on every transistor row that has a bench. The Verilog-A model, the logic's
-sign-off bench and flow, the drawn core and the corner trim search are not built yet; they stand
-on `signoff/pending`.
+compressive one. The auxiliary bias is a threshold replica less a trimmed PTAT offset, so the
+cancellation point follows process and temperature, and a 3-bit static trim removes what
+tracking leaves. Every block is hand-written SPICE on the kit's devices. The core (main,
+auxiliary, replica and cascode devices with the power-down switches) is drawn by a Magic Tcl
+script, and every bench simulates its extraction. The wake sequencer is SystemVerilog.
 
 ## Block diagram
 
 ```
   VDD ──┬──────────────────────────────┬──────────────────────────────┐
-        │                        Ld 20 nH (Q 10) ∥ Rload 90 Ω        Cdec 10 pF
+        │                        Ld 20 nH (Q 10) ∥ Rload 90 Ω        Cdec 10 pF + 14.5 Ω
         │                              ├──────────────────── RFOUT ── next stage (150 fF)
         │                         Mcas ┤├── CASG  (bias_beta: 30 µA into a cascode replica,
         │                              │ X           2 pF MIM)
- RFIN ──┼─ Cin 2 pF ── Lg 11.5 nH ── G ┤├ Mmain 96 µm      GA ┤├ Maux 128 µm (source on VSS)
+ RFIN ──┼─ Cin 2 pF ── Lg 11.2 nH ── G ┤├ Mmain 96 µm      GA ┤├ Maux 128 µm (source on VSS)
  (0 V)  │  Rin 20 kΩ       (Q 10)  │   │ S                 │    │
-        │                 Cgsx 150 fF  Ls 0.6 nH (Q 10)    Caux 1 pF from G; Rba 20 kΩ
+        │                 Cgsx 117 fF  Ls 0.6 nH (Q 10)    Caux 1 pF from G; Rba 20 kΩ
         │                 Rbm 20 kΩ    │                    │
         │           VB_MAIN ── Mmir (1:48)       VB_AUX = VREP − I_OFF·R_off(TRIM)
         │                                              VREP ── Mrep (32 units, as Maux)
@@ -41,33 +36,28 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 
 | file | block |
 |---|---|
-| cells/lna_core.spice | Mmain, Maux, Mrep, Mmir, Mcas, power-down switches (the core to be drawn) |
-| cells/lna_network.spice | MIM capacitors, res_high_po bias resistors, Rin, the load resistor |
+| cells/lna_core.spice | Mmain, Maux, Mrep, Mmir, Mcas, power-down switches (drawn) |
+| cells/lna_network.spice | MIM capacitors, res_high_po bias resistors, Rin, the load resistor, Cdec |
 | cells/bias_beta.spice | beta multiplier, start-up, mirror outputs, CASG, POK |
 | cells/bias_aux.spice | replica offset and trim decoder |
 | cells/ind_q10.spice | lumped Q = 10 coil model (off-core) |
 | cells/hualna.spice | top level, wiring only |
+| layout/ | Magic Tcl script that draws lna_core, its extraction, the layout plot |
 | logic/wake_seq.sv | wake sequencer |
-| benches/*.sp | the benches, plain ngspice decks; benches/meas.py and benches/post.py the measurement code |
+| benches/ | ngspice decks, the bench fixture, measurement code (meas.py, post.py) |
 | model/ | fitter and fit report (the Verilog-A model comes next) |
 | trim/ | recorded trim codes and their generator (`make trim`) |
-| signoff/ | sign-off configuration, the locked limits (copied unchanged), the pending list |
-| doc/ | design notes, review table, fit report |
+| runs/ | records of long runs and their generators |
+| signoff/ | sign-off configurations, the locked limits (copied unchanged), the pending list |
+| doc/ | design notes, review table, fit report, plots |
 
 ## Results
 
-The technique on transistors, at tt (whole circuit, schematic, the agree bench of the run named
-below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +1.6 dBm at the recorded trim
-code; the same stage with Maux off gives -4.4 dBm, so Maux's cancellation of Mmain's K3 is worth
-6.0 dB (the stretch row asks 8 dB; the attempts are in doc/design-notes.md). The run's
-numerical floor, from a linear network on the same time steps, is -196 dBc.
+TBD_RESULTS_TEXT
 
 ![gain and S11 over the band at the five corners](doc/gain_s11.png)
 ![wake-up at tt: the output tone's amplitude in 10-cycle windows, and READY](doc/wake_tt.png)
-
-The plots are made by `make plots` from the same run. Every figure below is schematic
-transistors with estimated wire loads: nothing is drawn or extracted yet, and the model's rows
-are not measured (the model is not built).
+![lna_core as drawn](doc/lna_core_layout.png)
 
 <!-- results -->
 From `signoff run signoff/hualna.toml` (by `make signoff`), 2026-12-21 20:41 UTC, commit 6c48596; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -101,14 +91,32 @@ From `signoff run signoff/hualna.toml` (by `make signoff`), 2026-12-21 20:41 UTC
 
 ## How to build and check
 
-The project needs `signoff`, the sign-off tool of this workplace, and the tools it drives
-(ngspice 45, Icarus Verilog, Yosys, Python 3 with numpy and pytest, the SKY130 kit under
-`$PDK_ROOT`). `signoff run` prints a verdict as its last line; only **SIGNOFF PASS** is signed
-off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+The project needs `signoff`, the sign-off tool of this workplace, and the tools it drives:
+ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and
+the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
+`signoff/pending`.
 
-- `make` builds everything from source and runs the sign-off (`signoff run signoff/hualna.toml`).
+- `make` builds everything from source (the sequencer's netlists, the drawn core and its
+  extraction) and runs the sign-off on both configurations, signoff/lna_core.toml (the drawn
+  core: DRC, LVS, extraction, its own row) and signoff/hualna.toml (every row of the macro).
 - `make check` is what CI runs (`.ci/run` calls it): the build, the unit tests
   (`python3 -m pytest -q tests`, `tests/logic/run.sh`), the whole sign-off, and the pending list.
 
-Other targets: `make trim` (the trim search at tt, recorded in runs/trim.md), `make fit` (the
-fit report), `make logic`, `make test`.
+Records of runs too long for CI: `make trim` (the trim search, runs/trim.md and
+trim/codes.spice), `make mismatch` (the two-tone over 24 mismatch samples, runs/mismatch.md),
+`make crossings` (each block's shortest bench at the crossings of the ranges,
+runs/crossings.md), `make fit` (doc/fit-report.md), `make record` (runs/signoff.md and the
+results above, from the last sign-off run), `make plots`.
+
+## Languages
+
+| part | language | why |
+|---|---|---|
+| circuits | hand-written SPICE | the kit's devices, one block a file |
+| sequencer | SystemVerilog | synthesised by Yosys to the kit's cells |
+| layout, extraction | Tcl | Magic is driven by Tcl; the layout script draws from the kit's Tcl generators |
+| benches | ngspice decks | plain decks that signoff runs at every corner |
+| measurement, trim, records, plots | Python with numpy | tone integration and least-squares fits need numpy, which Tcl lacks |
+| layout plot | Python | KLayout, which renders it, is scripted in Python or Ruby |
+| logic synthesis script | Tcl | Yosys reads Tcl |

@@ -191,3 +191,59 @@ moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re
     of the agree deck in scratch copies, 2026-12-21).
     The first trim search (2 ps, reltol 1e-5) was run again with these settings (runs/trim.md).
 
+
+## Drawn core, package and run time
+
+Runs below are `signoff sim signoff/hualna.toml BENCH --corner CORNER` on 2026-12-21 unless
+another command is given.
+
+34. **Bond wires made the stage potentially unstable.** With 1 nH and 0.1 ohm on VDD and on VSS,
+    mu fell to -1.5 at 1.19 GHz (stab, tt): the 10 pF Cdec resonates with the two wires near
+    1.1 GHz, and the VSS wire is common to the input and output loops. Fix: 14.5 ohm of
+    res_generic_po in series with Cdec. A sweep of an ideal resistor gave mu 0.22 / 1.01 /
+    1.46 / 1.64 / 1.56 for 3 / 6 / 10 / 15 / 25 ohm at tt; with the kit resistor mu stays
+    1.56 to 1.64 at the five corners. The bond-wire case is a second run inside ac and stab
+    (`alterparam bond = 1`), with the project row stability_bond. Note that the VSS wire adds
+    to Ls: with it, S11 is -5.9 to -10 dB and the gain 17 to 20 dB, so a package's ground
+    inductance has to be taken out of Ls.
+35. **The drawn array moved the match.** The first extraction (G 22 fF, GA 47 fF, S 29 fF,
+    X 68 fF, RFOUT 14 fF of wiring) put S11 at -8.7 dB at ss_cold and -8.9 dB at ss_hot with
+    Cgsx 150 fF and Lg 11.5 nH (ac). An estimate of 40 fF on G alone had pointed the same way
+    (-8.6 dB). Cgsx and Lg were swept on the extraction: 117 fF and 11.2 nH give -12.3 dB at
+    worst (ss_cold) and -12.4 dB at ff_cold, against -11.7 dB on the first landing's
+    schematic; gain 15.8 dB at worst.
+36. **d_cosim cannot run twice in one deck.** Icarus's VVP object refuses a second analysis
+    ("This VVP simulation has already run and can not be reused"): after an operating point,
+    the agree deck's transient either ran with the sequencer cut off or hung for good (two of
+    six runs). Fix: decks with more than one analysis carry the sequencer as kit cells, and
+    agree, whose CLK is held low, carries an idle stand-in of kit transistors
+    (benches/seq_idle.spice), which also avoids the undefined flop states that an operating
+    point leaves in the kit's cells.
+37. **Magic extracts every finger as a device.** The drawn core came out with 252 transistors
+    against the schematic's 95, which more than doubled the cost of each transient (a 10 ns
+    slice of the two-tone: 19.5 s against 10 s). Fix: the project's own extraction
+    (layout/extract.tcl, layout/merge_fingers.tcl) keeps Magic's capacitors and nets and merges
+    each instance's fingers back into the schematic's device. At tt nothing moves (gain
+    16.868 against 16.866 dB, NF 2.943 against 2.942 dB). At ss and ff the main current moves
+    by up to 5% (ss_cold 1.318 against 1.256 mA, gain +0.18 dB; Mmain's gm -2.9 to +2.6%),
+    because the kit computes its narrow-width threshold term from an instance's total W,
+    ignoring nf. The per-finger netlist is closer to the silicon there, so signoff/lna_core.toml
+    signs off Magic's own extraction and hualna's rows use the merged one.
+38. **The two-tone's settling, not its step, moved the IIP3.** Aux-on IIP3 at tt on the first
+    landing's schematic (d_cosim variants, so READY was cut off): 2 / 3 / 4 ps cap with 25 ns
+    of settling +1.70 / +1.70 / +1.69 dBm, 4 ps with 45 ns +1.60 dBm, against +1.59 dBm at
+    1 ps and 45 ns (item 33). The truncation control holds the step near 1.8 ps whatever the
+    cap. agree now runs at a 4 ps cap with 45 ns of settling; its floor is -126 dBc or lower.
+39. **KLU cuts the transients' time.** Same points and iterations, 18% less time on a two-tone
+    slice and 29% less on a ramp slice. Every transient deck selects it; noise never does.
+40. **The ramp bench was the longest.** On this machine a 10 us slice of its transient took
+    248 s at 1 ns clock edges and 5 ns step (the first landing's 100 ps and 2 ns are slower).
+    The deck now stops its transient once READY has risen, runs its 32 MHz clock with 1 ns
+    edges, caps the step at 5 ns, and sweeps the quasi-static gain in 50 mV steps with 10 mV
+    steps only across the step that leaves 1 dB (25 points against 99). TBD_RAMP
+41. **XPCAS is in triode at ss_hot** (Vds 85 mV against Vdsat 142 mV, 27.1 uA for 29.5), so
+    CASG follows VDD there. It is harmless: Mmain keeps 0.33 V of Vds above its Vdsat (0.466
+    against 0.139 V), and from 1.62 to 1.70 V CASG rises 36 mV, the main current 2.4% and NF
+    moves 0.04 dB (`signoff sim signoff/hualna.toml noise --corner ss_hot --schematic --at
+    vdd=1.62,1.70`, the device's operating point printed). Mending it would cost the CASG
+    mirror's degeneration and with it its ratio over the corners.
