@@ -1,30 +1,8 @@
-* lna_core: the drawn core of hualna. Main, auxiliary and replica devices, the main device's
-* mirror finger, the cascode and the power-down switches.
-*
-*   G      main gate (from Lg)              GA     auxiliary gate (AC-coupled from G by Caux)
-*   S      main source (to Ls)              RFOUT  cascode drain (to Ld and the load resistor)
-*   CASG   cascode gate (bias_beta stack)   VB_MAIN  mirror-diode node, fed I_MAIN by bias_beta
-*   VREP   replica-diode node, fed I_REP    VB_AUX   auxiliary bias (from bias_aux), switched off here
-*   EN     enable (1.8 V logic)             VDD VSS  supplies
-*
-* Unit device: nfet_01v8 W=4 L=0.15 nf=2 (two 2 um fingers, S-D-S). L = 0.15 um: highest fT for
-* the 2.44 GHz stage. Junction areas from a 0.29 um contacted diffusion: inner drain
-* ad=0.58 pd=4.58, two outer sources as=1.16 ps=9.16. Matched units are separate instances so
-* that each keeps its own mismatch draw.
-*
-* Derivative superposition: Maux is biased below threshold on the exponential flank, where its
-* cubic coefficient K3 is expansive; it shares Mmain's drain, so its K3 cancels Mmain's
-* compressive K3. Maux's source is on VSS, not on the shared Ls (modified DS): with the shared
-* Ls the second-order products at 2f and f2-f1 remix into IM3, and an exploration sweep of the
-* aux bias reached about 5.5 dB of IIP3 improvement against about 7 dB with the source on VSS
-* (doc/design-notes.md, item 1; the whole circuit gives 6.0 dB at tt, agree).
+* lna_core: drawn core of hualna
+* Units nfet_01v8 W=4 L=0.15 nf=2, one instance each so every unit keeps its own mismatch draw
 .subckt lna_core G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS
 
-* Mmain: 24 units = 96 um. 1.78 mA at tt (18.6 uA/um, Vgs 0.840 V, Vds 0.47 V), past the
-* gm3 zero crossing (~0.80 V at tt): its K3 fitted over the +-80 mV two-tone swing is
-* compressive at every corner, -35 mA/V^3 at tt but only -12 to -15 at the cold corners
-* (doc/fit-report.md; design review R7 is open on it). gm (fitted K1) 19 mS; with the
-* 150 fF gate-source MIM, Q_in ~2 at 2.44 GHz.
+* Mmain: 96 um at 1.78 mA (tt), past its gm3 zero so K3 is compressive at every corner
 XMm1 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm2 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm3 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -50,12 +28,7 @@ XMm22 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 XMm23 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Maux: 32 units = 128 um, at about 1.8 uA/um (VB_AUX 0.68 V at tt, trim code 1), on the
-* exponential flank below its K3 peak (~0.71 V). A quarter of Mmain's width was the start; the
-* whole-circuit two-tone over 48 / 96 / 128 / 144 um settled on 128 um (design notes, item 2).
-* The fits alone would ask for less (fitted K3_aux is 4x |K3_main| at tt, doc/fit-report.md):
-* the gap is the second-order remix that the fits miss (design notes, item 3). Source on VSS (modified DS,
-* see above).
+* Maux: 128 um on the exponential flank (1.8 uA/um at tt), source on VSS (modified DS)
 XMa1 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa2 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa3 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -89,10 +62,7 @@ XMa30 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.
 XMa31 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa32 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Mrep: threshold replica of Maux, 32 units like Maux (interleaved with them in the array), so its
-* Vth mismatch against Maux stays near 1.5 mV (3.356 mV um x 1.4 / sqrt(128 x 0.15) per device).
-* Diode-connected, fed I_REP = 500 uA (about 3.9 uA/um, twice Maux's density), so VREP sits about
-* 40 mV above Maux's optimum gate voltage; bias_aux takes the offset off VREP.
+* Mrep: replica of Maux, 32 units interleaved with it, 500 uA into its diode
 XMr1 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr2 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr3 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -126,18 +96,13 @@ XMr30 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 
 XMr31 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr32 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Mmir: mirror finger of Mmain, one 2 um finger (ratio 1:48, off the unit grid): I_MAIN = 48 uA
-* sets Mmain's 1.78 mA at tt (Mmir's Vds = Vgs 0.84 V against Mmain's 0.47 V, hence less than
-* 48 x 48 uA); Rbm carries VB_MAIN to G with no DC current.
+* Mmir: one 2 um finger, 1:48 against Mmain, off the unit grid
 XMmir VB_MAIN VB_MAIN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
-* Mcas: cascode, 96 um (nf=48, 2 um fingers) like Mmain, so its Vgs stays near Mmain's and Mmain
-* keeps Vds ~0.47 V with CASG ~1.34 V at tt; it isolates RFOUT from G (mu >= 1.97 at every
-* corner, stab).
+* Mcas: 96 um like Mmain, so Mmain keeps Vds ~0.47 V with CASG ~1.34 V (tt)
 XMc RFOUT CASG X VSS sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=48 ad=13.92 pd=110 as=14.5 ps=115
 
-* Power-down: with EN low every bias gate and the cascode gate go to VSS, so no branch conducts.
-* The switches need only to discharge MIM-decoupled nodes: 1 um, L=0.15.
+* power-down: EN low pulls every bias gate and CASG to VSS
 XMinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
 XMinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 pd=1.58 as=0.145 ps=1.58
 XMsm VB_MAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58

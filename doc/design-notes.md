@@ -31,12 +31,15 @@ not reproducible from the repository (their figures are marked so).
 3. **The fits and the two-tone disagree on the aux's optimum.** The least-squares fits over the
    +-80 mV window (doc/fit-report.md, `make fit`) put K3_aux = -K3_main below Vgs 0.60 V for
    128 um, while the whole-circuit two-tone is best near 0.665 to 0.68 V (the recorded code 1
-   gives VB_AUX 0.680 V), where the fitted K3_aux is about 4 times |K3_main| (tt). Likely
-   cause (to be shown by the model): the main device's K2 feeding back through its
-   degeneration and the input network adds an equivalent compressive K3 of about 3 times its
-   own fitted K3 at -30 dBm; a bare per-device polynomial misses it. Consequence: the model
-   (not built yet) must carry K2 through the real linear network, as the plan says (R8), and the
-   aux is sized from the two-tone, with the fits as the record of the devices. Open.
+   gives VB_AUX 0.680 V). There the fitted K3_aux is 2.6 times |K3_main| when both are referred
+   to the main gate's swing: Maux sees 0.85 of V(G) through the Caux divider (about 180 fF on
+   GA) and Mmain 0.99 of it through its degeneration (AC runs of the fit report). At the
+   devices' own gates the ratio reads 4.0, which the first fit report compared. Likely cause
+   of the rest (to be shown by the model): the main device's K2 feeding back through its
+   degeneration and the input network adds an equivalent compressive K3 that a bare
+   per-device polynomial misses. Consequence: the model must carry K2 through the real linear
+   network (R8), and the aux is sized from the two-tone, with the fits as the record of the
+   devices. Open.
 4. **Mmain is only weakly compressive at the cold corners.** The fit report at each corner's
    own bias gives K3_main (fitted over +-80 mV) of -35 mA/V^3 at tt but -15 at ss_cold and -12 at
    ff_cold: the 80 mV window straddles the gm3 zero crossing (about 0.80 V at tt) from a bias of
