@@ -4,6 +4,7 @@ SHELL := /bin/bash
 
 include logic/Makefile
 include layout/Makefile
+include benches/crossings.mk
 .DEFAULT_GOAL := all
 
 PYTHON ?= python3
@@ -20,7 +21,7 @@ tools:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || \
 	  { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
-test: tools logic
+test: tools logic layout-all
 	$(PYTHON) -m pytest -q tests
 	tests/logic/run.sh
 

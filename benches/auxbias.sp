@@ -72,5 +72,8 @@ if ok_rep and ok_off and ok_vb
 else
   echo "auxbias: bias dead (replica or offset current, or VB_AUX, out of range); no error_mv"
 end
+
+* CPU seconds for the run record
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

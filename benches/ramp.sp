@@ -12,8 +12,10 @@ Vs src 0 dc 0 ac 1
 Rs src RFIN 50
 Ren VDD EN 1k
 
-* 32 MHz clock following VDD, 1 ns edges
-Vck01 ck01 0 pulse(0 1 7n 1n 1n {15.625n-1n} 31.25n)
+* 32 MHz clock following VDD, 1 ns edges, from VDD = 1.2 V on
+* The counter is held clear until POK (1.43 V at the lowest), so earlier edges cannot move READY.
+.param tclk = {1.2/vdd*tramp}
+Vck01 ck01 0 pulse(0 1 {tclk} 1n 1n {15.625n-1n} 31.25n)
 Bclk clks 0 V = v(VDD) * v(ck01)
 Rclk clks CLK 100
 Vtop vtopn 0 {vdd}

@@ -25,10 +25,11 @@ def _copy(dst):
         if src.is_file():
             (dst / f).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(src, dst / f)
+    for sub, target in (("logic", "logic"), ("gds", "layout"), ("extracted", "layout-all")):
+        if not (ROOT / "build" / sub).is_dir():
+            pytest.fail(f"build/{sub} is missing: run `make {target}` first")
+        shutil.copytree(ROOT / "build" / sub, dst / "build" / sub)
     logic = ROOT / "build" / "logic"
-    if not logic.is_dir():
-        pytest.fail("build/logic is missing: run `make logic` first")
-    shutil.copytree(logic, dst / "build" / "logic")
     # the transistor-level wrapper names the netlist by absolute path; point it at the copy
     tr = dst / "build" / "logic" / "wake_seq_tr.spice"
     tr.write_text(tr.read_text().replace(str(logic), str(dst / "build" / "logic")))

@@ -119,4 +119,5 @@ results above, from the last sign-off run), `make plots`.
 | benches | ngspice decks | plain decks that signoff runs at every corner |
 | measurement, trim, records, plots | Python with numpy | tone integration and least-squares fits need numpy, which Tcl lacks |
 | layout plot | Python | KLayout, which renders it, is scripted in Python or Ruby |
+| crossings record | Tcl | a table writer needs no numerical library, so the project's preferred language |
 | logic synthesis script | Tcl | Yosys reads Tcl |

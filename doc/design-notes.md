@@ -243,10 +243,55 @@ another command is given.
     248 s at 1 ns clock edges and 5 ns step (the first landing's 100 ps and 2 ns are slower).
     The deck now stops its transient once READY has risen, runs its 32 MHz clock with 1 ns
     edges, caps the step at 5 ns, and sweeps the quasi-static gain in 50 mV steps with 10 mV
-    steps only across the step that leaves 1 dB (25 points against 99). TBD_RAMP
+    steps only across the step that leaves 1 dB (25 points against 99). The clock starts when
+    the ramp reaches 1.2 V: the counter is held clear until POK, whose lowest threshold is
+    1.43 V, so earlier edges cannot move READY. At tt the deck took 1065 CPU s with the clock
+    from 0 V and 544 s from 1.2 V, and READY moved by 4 ns (82883 against 82887 ns); at ss_cold
+    the lag is 11384 ns against the first landing's 11378 ns (ramp, merged extraction).
 41. **XPCAS is in triode at ss_hot** (Vds 85 mV against Vdsat 142 mV, 27.1 uA for 29.5), so
     CASG follows VDD there. It is harmless: Mmain keeps 0.33 V of Vds above its Vdsat (0.466
     against 0.139 V), and from 1.62 to 1.70 V CASG rises 36 mV, the main current 2.4% and NF
     moves 0.04 dB (`signoff sim signoff/hualna.toml noise --corner ss_hot --schematic --at
     vdd=1.62,1.70`, the device's operating point printed). Mending it would cost the CASG
     mirror's degeneration and with it its ratio over the corners.
+42. **The trim at five corners: R7 does not limit the cancellation, the offset's temperature law
+    does.** `make trim` (runs/trim.md, schematic core, 2026-12-22) records codes 1 (tt), 7 (ss)
+    and 0 (ff); the worse corner of each process gives -1.05 dBm (ss_cold) and +0.62 dBm
+    (ff_hot). The aux-off stage's IM3 is as strong at the cold corners as at tt (-50.5 dBc at
+    ss_cold, -50.9 at ff_cold, -50.2 at tt), although the fitted K3 of Mmain is weak there
+    (item 4), and ff_cold cancels best of all five corners (6.2 dB at code 7). So Mmain's cold
+    compression is not what limits the cancellation, and Mmain's current density stays as it
+    is. What limits it is temperature: each process's cold corner is best at code 7 (ss_cold
+    still rising there) and its hot corner at code 0. The offset is PTAT, so Maux's current is a
+    fixed share of the PTAT replica current and its K3, about I/(nVT)^3, is about twice as
+    large at -20 C as at 85 C, while the main stage's IM3 hardly moves. ss_cold's
+    cancellation is 3.7 dB at its best code against 5.3 dB at tt. The mend is a less PTAT
+    offset (a CTAT share in I_OFF) or a trim with more range; it is a bias_aux redesign and is
+    listed on signoff/pending (trim_temperature_tracking), since every corner holds the IIP3
+    row with 3.9 dB or more to spare.
+43. **The two-tone over mismatch.** `make mismatch` (runs/mismatch.md, 24 samples at tt,
+    schematic core, code 1, 2026-12-22): worst -0.60 dBm, best +0.58 dBm, sigma 0.31 dB,
+    against +0.42 dBm nominal.
+44. **Aux bias error from mismatch.** The auxbias bench holds Mmain off (G and S on VSS), so the
+    current into RFOUT is Maux's alone, and compares VB_AUX with the gate voltage at which the
+    32 Maux units carry 255.6 uA, their current at tt's nominal VB_AUX with code 1. The row
+    aux_bias_mismatch requires the mean plus and minus 3 sigma of 24 samples at tt to lie within
+    +-35.9 mV, the change of aux bias that costs 1 dB of IIP3 at tt. That figure comes from
+    runs/trim.md: a least-squares quadratic through the eight tt codes has a = -0.0112 dB per
+    code squared, peaking near code 1.2, and with 3.8 mV of aux bias a code it falls 1 dB at
+    3.8 mV / sqrt(|a|) on either side. Both points lie beyond the codes, so the bound
+    extrapolates a flat curve (the cancellation is phase-limited, H2). The 24 samples give a
+    mean of -0.24 mV and a sigma of 2.47 mV, so mean +- 3 sigma spans -7.7 to +7.2 mV (`signoff
+    sim signoff/hualna.toml auxbias --corner tt --samples 24`, 2026-12-22). Maux's own gate
+    voltage at that current spreads by 1.9 mV and VB_AUX by 1.3 mV. The sigma is above the
+    plan's 2 mV target but inside the 7.5 mV that the plan allows for half a step plus 2 sigma,
+    and the two-tone over mismatch (item 43) moves IIP3 by 1.0 dB at worst.
+45. **Crossings.** `make crossings` (runs/crossings.md, 2026-12-22) ran ac, noise, stab,
+    startup, supply and auxbias at six crossings (ss with low R and C at -20 and 85 C, ff with
+    high R and C at both, ff at 85 C and 1.62 V, ss at -20 C and 1.98 V). Every row of the
+    specification holds there: gain 14.72 dB, NF 3.44 dB, S11 -11.68 dB, mu 1.97, mu with bond
+    wires 1.52, start-up 220 ns, off current 0.30 uA, power 5.78 mW at worst. With bond wires
+    S11 reaches -5.9 to -6.3 dB at the low-capacitance crossings (item 34: the VSS wire adds to
+    Ls). The auxbias error printed there (-36.9 to +29.9 mV) is corner tracking measured
+    against tt's current, not mismatch, and shows the same temperature and resistor trend as
+    item 42.
