@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Post scripts of hualna's benches: turn the data a deck wrote in $SIGNOFF_DIR into figures.
+"""Post scripts of hualna's benches
 
-    python3 benches/post.py BENCH        (run from the project root after the deck)
-
-Each bench's figures are formed by benches/meas.py from the files its deck wrote; a missing
-file (the deck found the bias dead and wrote none), a garbled file or a figure that can't be
-formed is an error: a message on stderr, no figure on stdout, exit 1.
+Usage: python3 benches/post.py BENCH, from the project root after the deck ran. A missing or
+garbled file, or a figure that can't be formed, prints an error and no figure, and exits 1.
 """
 import os
 import sys

@@ -23,7 +23,7 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - high
      - CASG is a bias_beta current (30 uA at tt) into a cascode replica, decoupled by 2 pF, so
        it stops with every bias current; the switch only discharges it
-     - supply.off_ua at 85 C and wake.settle_ns at every corner (runs/signoff.md). TBD_R1
+     - supply.off_ua at 85 C and wake.settle_ns at every corner (runs/signoff.md). off_ua 0.20 to 0.30 uA at 85 C over the five processes (limit 2 uA); settle_ns 459 ns at worst, ss_cold (limit 1000 ns) (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md). Met
    * - R2
      - A free-running 32 MHz clock draws about 7 uA with EN low and puts harmonics at 2.400,
        2.432 and 2.464 GHz
@@ -31,19 +31,19 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - Glitch-free clock gate enabled by EN and not READY; the supply bench carries the
        sequencer as the kit's transistor-level cells
      - supply.off_ua with CLK running; tests/logic/run.sh finds no gated-clock edge with EN
-       low or after READY. TBD_R2
+       low or after READY. off_ua as in R1, with CLK running and the logic's leakage included; the unit test's 140 checks pass. Met
    * - R3
      - Per-corner trim codes re-trim one die across temperature
      - high
      - One code per process: tt, one shared by ss_cold and ss_hot, one by ff_cold and ff_hot,
        each maximising the worse IIP3 of its corners
-     - `make trim` (runs/trim.md): eight codes at five corners. TBD_R3
+     - `make trim` (runs/trim.md): eight codes at five corners. Codes 1 (tt), 7 (ss), 0 (ff), 2026-12-22, schematic core; with them the worst IIP3 is -1.05 dBm (ss_cold). Met. The cold and hot optima of each process lie 7 codes or more apart, against the plan's 2 (pending: trim_temperature_tracking; design note 42)
    * - R4
      - A 10 to 15 mV trim step and a bias on the K3 plateau cannot give 10 dB
      - medium
      - Step <= 5 mV (3.2 to 4.5 mV a code over the corners), offset PTAT, Maux on the
        exponential flank. The trim turned out to have little authority (H2)
-     - runs/trim.md, code-to-code IIP3 at every corner. TBD_R4
+     - runs/trim.md, code-to-code IIP3 at every corner. Step 3.8 mV a code at tt (auxbias: 30.40 mV at code 1, eight units); the IIP3 moves 0.37 dB over the eight codes at tt and 0.77 to 0.98 dB at the other corners. Step met; the improvement stays under the stretch row (H2)
    * - R5
      - A one-unit replica gives 2.8 to 3.1 mV of aux-bias sigma, about 4 dB of IIP3 at the
        worst of 24 samples
@@ -51,19 +51,19 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - Mrep has Maux's 32 units, interleaved with them in the common-centroid array; every
        unit is its own instance, so each keeps its own mismatch draw
      - auxbias (project row aux_bias_mismatch, 24 samples at tt) and `make mismatch`
-       (runs/mismatch.md, 24 samples of the transistor two-tone). TBD_R5
+       (runs/mismatch.md, 24 samples of the transistor two-tone). Aux-bias error mean -0.24 mV, sigma 2.47 mV, mean +- 3 sigma -7.7 to +7.2 mV against +-35.9 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`, 2026-12-22; design note 44); two-tone over 24 samples: worst -0.60 dBm, sigma 0.31 dB (runs/mismatch.md). Met. The sigma is above the plan's 2 mV target
    * - R6
      - A Q = 10 tank load gives about 50 dB of gain, and the two-tone output clips
      - high
      - 90 ohm across Ld: 15 to 17 dB over the band and corners
      - ac.gain_db at every corner (runs/signoff.md); the agree bench's fundamental at RFOUT.
-       TBD_R6
+       Gain 15.70 to 16.87 dB over the band and the corners on the extracted core; agree's fundamental at RFOUT -24.5 dBV (59 mV peak) a tone at tt (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md). Met
    * - R7
      - Mmain near its own K3 null leaves the aux nothing to cancel
      - medium
-     - TBD_R7fix
+     - None needed: the aux-off stage's IM3 is as strong at the cold corners as at tt (-50.5 and -50.9 against -50.2 dBc), and ff_cold cancels best of the five corners (6.2 dB). The limit at ss_cold is the offset's temperature law (design note 42)
      - doc/fit-report.md (`make fit`) and the cancellation at every corner in runs/trim.md.
-       TBD_R7
+       Fitted K3_main -14.7 and -11.9 mA/V^3 at ss_cold and ff_cold against -35.4 at tt, yet improvement > 0 at every corner and code (2.9 to 6.2 dB, schematic core). Closed
    * - R8
      - Second-order products through the shared Ls remix into IM3 that a bare polynomial model
        misses
@@ -77,24 +77,24 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - DC-sensing start-up; slow ramp with EN tied to VDD; every EN-high deck gives no figure
        below half the nominal main current
      - startup.start_ns in three cases and op_on; the planted fault startup_open;
-       tests/test_dead_bias.py (the stab deck with EN held low gives no mu_min). TBD_R9
+       tests/test_dead_bias.py (the stab deck with EN held low gives no mu_min). start_ns 114 to 241 ns (limit 500 ns), op_on at every corner; startup_open caught by the faults check; the dead-bias test passes (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md). Met
    * - R10
      - The two-tone floor and run time were under-budgeted
      - medium
      - A linear reference network in the same transient shows the floor; tolerances and step
        from convergence runs (design notes 33 and 39)
-     - agree.floor_dbc against agree.im3_dbc; the run record's CPU seconds. TBD_R10
+     - agree.floor_dbc against agree.im3_dbc; the run record's CPU seconds. Floor -138 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
    * - S1
      - With EN tied to VDD on a slow ramp, READY rose before the gain settled
      - high
      - POK also waits for a supply detector (design notes 26 and 27)
-     - ramp bench, project row ready_after_ramp at every corner. TBD_S1
+     - ramp bench, project row ready_after_ramp at every corner. ramp_ready_lag_ns 2717 ns (ff_hot) to 11384 ns (ss_cold) (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md). Met. At ff_hot the gain settles at 1.39 V on the extracted core and POK rises at 1.44 V, 50 mV ahead
    * - H1
      - The reported improvement includes Maux's linear gain (about 0.9 of the 6.0 dB at tt)
      - medium
      - agree prints both runs' gains and Mmain's gate drive, and the improvement less what the
        linear changes alone give (cancellation_db)
-     - agree at tt (runs/signoff.md) and every code and corner of runs/trim.md. TBD_H1
+     - agree at tt (runs/signoff.md) and every code and corner of runs/trim.md. Extracted core at tt, code 1 (`signoff sim signoff/hualna.toml agree --corner tt`, 2026-12-22): improvement 4.79 dB, of which 0.26 dB is linear (Maux adds 1.77 dB of gain and raises Mmain's drive 0.42 dB), cancellation 4.53 dB
    * - H2
      - The trim has no authority: IIP3 within 0.45 dB over the eight codes at tt
      - low
@@ -102,26 +102,26 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
        phase-limited (Mmain's drive lags V(G) through Ls, Maux's does not). The stretch row
        keeps its three recorded attempts; a phase correction comes after the specification
        is built
-     - runs/trim.md, every code at every corner. TBD_H2
+     - runs/trim.md, every code at every corner. IIP3 moves 0.37 dB over the codes at tt and at most 0.98 dB at another corner. Open as stated; the stretch row stays on pending
    * - H3
      - An ideal supply hides a supply resonance: with 1 nH and 0.1 ohm bond wires on VDD and
        VSS, mu fell to -1.5 near 1.2 GHz (Cdec with the two wires)
      - high
      - Cdec damped by 14.5 ohm of res_generic_po in series
      - ac and stab run a bond-wire case; project row stability_bond (mu >= 1 at every
-       corner). TBD_H3
+       corner). mu_bond_min 1.57 to 1.65 over the five corners (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md), 1.52 at worst over the crossings (runs/crossings.md). Met
    * - H4
      - A drawn array loads the gate more than the estimate: S11 at ss_cold fell from -11.7 to
        -8.7 dB on the first extraction
      - medium
      - Cgsx 150 to 117 fF and Lg 11.5 to 11.2 nH, tuned on the extracted core
-     - ac on the extracted core at every corner. TBD_H4
+     - ac on the extracted core at every corner. S11 -12.34 dB at worst (ff_cold), gain 15.70 dB at worst (ss_cold) on the extracted core (`make check` in a clean clone, 2026-12-22, commit 10a1c70; runs/signoff.md). Met
    * - H5
      - The fit report compared K3 at each device's own gate (Caux divider 0.85, not 0.95)
      - low
      - The report refers both to V(G) through the divider and Mmain's degeneration, measured
        by an AC run at each corner; lna_network's comment and design note 3 corrected
-     - doc/fit-report.md (`make fit`). TBD_H5
+     - doc/fit-report.md (`make fit`). At tt the divider is 0.849 and Mmain sees 0.988 of V(G); K3_aux / -K3_main is 2.56 at the recorded code referred to V(G), 4.03 at the devices' own gates (`make fit`, 2026-12-22). Closed
    * - H6
      - A TRIM-bit reversal moves IIP3 by under 0.5 dB and would not be caught
      - medium
@@ -131,8 +131,8 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
    * - H7
      - CI did not finish on a machine about 5 times slower per core
      - high
-     - TBD_H7fix
-     - runs/signoff.md, CPU seconds per run and the 8-core and 2-core estimates. TBD_H7
+     - Each long bench made cheaper and shown against its old figure (design notes 36 to 40): agree at a 4 ps cap with 45 ns of settling and an idle sequencer of kit transistors; the merged-finger extraction (half the cost of each transient step); KLU in every transient; the ramp stops at READY, clocks from 1.2 V and sweeps 25 supplies; wake ends at 2.0 us. Every bench's minutes are at least 15 times its CPU seconds here
+     - runs/signoff.md, CPU seconds per run and the 8-core and 2-core estimates. Clean-clone `.ci/run` with an empty HOME: 1019 s on 8 cores, SIGNOFF PASS for lna_core and OPEN for hualna with every open row pending (2026-12-22, commit 10a1c70). 6422 CPU s of simulation, so at least 53.5 min on 2 cores. This machine ran the first landing's agree deck for over 20 minutes where the landing machine took 248 s, so it is itself at least four times slower per core. Met
    * - H8
      - XPCAS, the CASG current source, is in triode at ss_hot (Vsd 85 mV, Vdsat 142 mV),
        so CASG follows VDD

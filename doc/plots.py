@@ -37,7 +37,7 @@ def main():
     a2.set(xlabel="GHz", ylabel="dB", title="S11")
     a1.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "gain_s11.png"))
+    fig.savefig(os.path.join(ROOT, "doc", "gain_s11.png"))
 
     p = os.path.join(SPEC, "wake", "tt", "wake.dat")
     d = meas.read_wrdata(p)
@@ -55,7 +55,7 @@ def main():
     ax.set(xlabel="ns after EN", ylabel="dB from final", title="wake-up at tt", ylim=(-8, 2))
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "wake_tt.png"))
+    fig.savefig(os.path.join(ROOT, "doc", "wake_tt.png"))
     print("wrote doc/gain_s11.png and doc/wake_tt.png")
 
 

@@ -1,30 +1,18 @@
 #!/usr/bin/env python3
-"""Mismatch record of hualna's two-tone IIP3 at tt (`make mismatch`).
+"""Mismatch record of the two-tone IIP3 at tt (`make mismatch`)
 
-Runs the agree bench's aux-on two-tone over fixed-seed mismatch samples in a copy of the
-project (build/mismatch/), reads every sample's figures from its run folder, and writes
-runs/mismatch.md (GENERATED) with each sample's IIP3, the worst and the spread. A sample that
-gave no figure is recorded as failed, and the script then exits non-zero.
+A sample that gave no figure is recorded as failed, and the script then exits non-zero.
 """
 import argparse
 import datetime
 import os
-import re
 import statistics
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from trim.pick import copy_project, one_stage, project_files  # noqa: E402
-
-
-def figures(path):
-    try:
-        text = open(path).read()
-    except OSError:
-        return {}
-    return {k: float(v) for k, v in re.findall(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$", text, re.M)}
+from trim.pick import copy_project, figures, one_stage, project_files  # noqa: E402
 
 
 def main():

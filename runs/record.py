@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Record the last whole sign-off run (`make record`, after `make` or `make check`).
+"""Record of the last whole sign-off run (`make record`)
 
-Reads build/signoff/hualna/spec/table.md (the sign-off tool's own table),
-build/signoff-hualna.log (its verdict) and each bench run's folder (its time), and writes
-runs/signoff.md, GENERATED, naming the run (command, date, commit). It also rewrites the
-results block of README.md between the markers <!-- results --> and <!-- /results -->.
-Every figure there comes from the run; the Netlist column, from the row's status, says whether
-it is the schematic, an extraction or the model.
+Writes runs/signoff.md and the README's results block from build/signoff/hualna.
 """
 import datetime
 import os
@@ -41,6 +36,11 @@ def main():
     run = (f"`signoff run signoff/hualna.toml` (by `make {target}`), {when} UTC, "
            f"commit {commit}"
            + (f" with uncommitted changes to {', '.join(changed)}" if changed else ""))
+    # signoff calls a row schematic while any listed block is; name the drawn ones
+    toml = open(os.path.join(ROOT, "signoff", "hualna.toml")).read()
+    drawn = re.findall(r'\[\[cell\]\]\s*\nname = "(\w+)"\s*\nlayout = ', toml)
+    sim_netlist = (f"{', '.join(drawn)} extracted, the rest schematic" if drawn
+                   else "schematic")
     lines = open(table).read().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row"):
         fail("table.md has no table")
@@ -51,9 +51,9 @@ def main():
         if not ln.startswith("|"):
             continue
         status = ln.strip().strip("|").split("|")[-1].strip()
-        kind = "schematic" if "schematic" in status else ("model" if "model" in status else
-                                                          ("extracted" if "extract" in status
-                                                           else "-"))
+        kind = (sim_netlist if "schematic" in status else
+                ("model" if "model" in status else
+                 ("extracted" if "extract" in status else "-")))
         out.append(ln.rstrip("|") + f"| {kind} |")
     times = []
     for bench in sorted(os.listdir(SPEC)):

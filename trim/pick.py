@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Trim search of hualna: one auxiliary-bias code per process, from transistor two-tones.
+"""Trim search of hualna (`make trim`)
 
-`make trim` runs the agree bench's two-tone for the eight codes at the five corners, one
-project copy and one ngspice thread a run (build/trim/CORNER_codeK/). The aux-off stage does
-not depend on the code, so each corner runs it once (build/trim/CORNER_off/) and the codes run
-aux-on only. Picks: tt's best code; for ss and ff, the code whose worse corner of the pair has
-the highest IIP3. Writes runs/trim.md (every run, failures too) and trim/codes.spice.
+The aux-off stage does not depend on the code, so each corner runs it once and the eight codes
+run aux-on only. Each process gets the code whose worse corner has the highest IIP3.
 """
 import argparse
 import concurrent.futures as cf

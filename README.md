@@ -53,31 +53,52 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 
 ## Results
 
-TBD_RESULTS_TEXT
+The technique on transistors, at tt on the extracted core (the agree bench of the run named
+below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +0.07 dBm at the recorded trim
+code; the same stage with Maux off gives -4.72 dBm. Of the 4.79 dB of improvement, 0.26 dB is
+what Maux's linear gain and its effect on the main gate drive alone give, and 4.53 dB is the
+cancellation itself. The stretch row asks 8 dB; the attempts are in doc/design-notes.md. The
+run's numerical floor, from a linear network on the same time steps, is -138 dBc against an
+IM3 of -60 dBc.
+
+Records of longer runs, all on transistors (schematic core): the trim search at every corner
+(runs/trim.md, 2026-12-22) records codes 1 (tt), 7 (ss) and 0 (ff), with which the worst corner
+gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples at tt (runs/mismatch.md) the
+worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has a sigma of 2.47 mV
+(auxbias). Every block's shortest bench holds its rows at six crossings of devices, passives
+and supply (runs/crossings.md). Until the Verilog-A model exists, these records stand in for
+the model's IIP3 rows, which stay on signoff/pending.
+
+The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, LVS and its own
+row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
+extraction with each instance's fingers merged back into one device, which halves the cost of
+the transients; at tt this changes nothing, at ss and ff the main current by up to 5%
+(design note 37). The other blocks are simulated as their schematics. The sequencer's sign-off
+bench and flow, the model and the datasheet are the next work.
 
 ![gain and S11 over the band at the five corners](doc/gain_s11.png)
 ![wake-up at tt: the output tone's amplitude in 10-cycle windows, and READY](doc/wake_tt.png)
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make signoff`), 2026-12-21 20:41 UTC, commit 6c48596; verdict: SIGNOFF OPEN hualna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 01:14 UTC, commit 10a1c70; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.681 | dB | ss_cold | 15.681 | 16.75 | met on the schematic | schematic |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.5018 | dB | ss_hot | 2.4529 | 3.5018 | met on the schematic | schematic |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -11.686 | dB | ss_cold | -15.42 | -11.686 | met on the schematic | schematic |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.697 | dB | ss_cold | 15.697 | 16.868 | met on the schematic | lna_core extracted, the rest schematic |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.6218 | dB | ss_hot | 2.4869 | 3.6218 | met on the schematic | lna_core extracted, the rest schematic |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -12.337 | dB | ff_cold | -14.822 | -12.337 | met on the schematic | lna_core extracted, the rest schematic |
 | from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 |  | dBm |  |  |  | not measured | - |
 | the same, in every sample of a fixed-seed mismatch run at typical | at least -5 |  | dBm |  |  |  | not measured | - |
-| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 438.52 | ns | ss_cold | 225.41 | 438.52 | met on the schematic | schematic |
-| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.29774 | uA | ff_cold temp=85 | 0.2068 | 0.29774 | met on the schematic | schematic |
-| supply power with EN high, settled, extracted transistors | at most 12 | 4.7458 | mW | tt | 4.7458 | 4.7458 | met on the schematic | schematic |
+| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 459.02 | ns | ss_cold | 225.41 | 459.02 | met on the schematic | lna_core extracted, the rest schematic |
+| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.29807 | uA | ff_cold temp=85 | 0.20283 | 0.29807 | met on the schematic | lna_core extracted, the rest schematic |
+| supply power with EN high, settled, extracted transistors | at most 12 | 4.7458 | mW | tt | 4.7458 | 4.7458 | met on the schematic | lna_core extracted, the rest schematic |
 | model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 |  | dB |  |  |  | not measured | - |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 1.5923 | dBm | tt | 1.5923 | 1.5923 | met on the schematic | schematic |
-| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.081 | dB | ff_cold | 16.081 | 17.169 | met on the schematic | schematic |
-| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1156.6 | ns | ss_cold | 1156.6 | 1244.7 | met on the schematic | schematic |
-| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9695 |  | ss_hot | 1.9695 | 2.524 | met on the schematic | schematic |
-| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 240.71 | ns | ss_hot | 113.95 | 240.71 | met on the schematic | schematic |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 0.071469 | dBm | tt | 0.071469 | 0.071469 | met on the schematic | lna_core extracted, the rest schematic |
+| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.145 | dB | ff_cold | 16.145 | 17.097 | met on the schematic | lna_core extracted, the rest schematic |
+| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1136.1 | ns | ss_cold | 1136.1 | 1244.7 | met on the schematic | lna_core extracted, the rest schematic |
+| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.945 |  | ss_hot | 1.945 | 2.5112 | met on the schematic | lna_core extracted, the rest schematic |
+| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 240.71 | ns | ss_hot | 113.95 | 240.71 | met on the schematic | lna_core extracted, the rest schematic |
 | mismatches between the sequencer and its reference model | at most 0 |  |  |  |  |  | not measured | - |
 | outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured | - |
 | violations left after detailed routing | at most 0 |  |  |  |  |  | not measured | - |
@@ -85,8 +106,10 @@ From `signoff run signoff/hualna.toml` (by `make signoff`), 2026-12-21 20:41 UTC
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured | - |
 | IIP3 less that of the same stage with the auxiliary device off | at least 8 |  | dB |  |  |  | not measured (stretch) | - |
 | input 1 dB compression point at 2.44 GHz | at least -14 |  | dBm |  |  |  | not measured (stretch) | - |
-| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 4815.9 | ns | ff_hot | 4815.9 | 11378 | met on the schematic | schematic |
-| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | 9.8383e-16 | mV | ff_cold temp=85 | -5.9863e-16 | 9.8383e-16 | met on the schematic | schematic |
+| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 2717.4 | ns | ff_hot | 2717.4 | 11384 | met on the schematic | lna_core extracted, the rest schematic |
+| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -7.0961e-13 | mV | ff_cold temp=85 | -7.0961e-13 | 1.3742e-13 | met on the schematic | lna_core extracted, the rest schematic |
+| Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.5659 |  | ff_hot | 1.5659 | 1.6544 | met on the schematic | lna_core extracted, the rest schematic |
+| VB_AUX less the gate voltage at which Maux carries its intended 255.6 uA, mean +- 3 sigma of 24 samples; 35.9 mV is where a quadratic fit of the tt IIP3 against aux bias through the 8 codes of runs/trim.md (3.8 mV a code) falls 1 dB below its peak | at least -35.9, at most 35.9 | -7.6569 | mV | tt, 3sigma of 24 samples | -7.6569 | 7.1843 | met on the schematic | lna_core extracted, the rest schematic |
 <!-- /results -->
 
 ## How to build and check

@@ -64,9 +64,15 @@ not reproducible from the repository (their figures are marked so).
 
 ## Attempts at the stretch row iip3_improvement (>= 8 dB at tt)
 
-The row is the model's figure (the model is not built yet); the transistor two-tone (agree) prints
-the same difference, improvement_tr_db, for the whole circuit. Recorded code 1: 6.0 dB
-(IIP3 +1.59 dBm, aux off -4.39 dBm; `make trim`, runs/trim.md, 2026-12-21). Each attempt below
+The row is the model's figure (the model is not built yet); the transistor two-tone (agree)
+prints the same difference, improvement_tr_db, for the whole circuit, and beside it the part
+that Maux's linear gain and its effect on the main gate drive alone give (improvement_linear_db,
+IIP3 = const + G/2 - 1.5 A in dB of gain G and drive A) and the rest, cancellation_db. On the
+extracted core at tt, code 1, the improvement is 4.79 dB: 0.26 dB linear and 4.53 dB of
+cancellation (`make check`, 2026-12-22, runs/signoff.md). On the schematic core it is 5.32 dB
+with 5.73 dB of cancellation, the aux-on run having 1.1 dB more drive (runs/trim.md). The first
+landing's 6.0 dB (IIP3 +1.59 dBm, aux off -4.39 dBm) was on the schematic before the match was
+retuned for the drawn core (item 35), which raised the input's gate swing. Each attempt below
 is one run of `signoff sim signoff/hualna.toml agree --corner tt` in a scratch copy of the
 project at commit 459fd4c with the change named, 2026-12-21; none was adopted. Those runs used
 the bench's tolerances of then (reltol 1e-5, 2 ps step), which item 33 shows to read the aux-on
@@ -89,7 +95,7 @@ IIP3 about 0.1 dB high at this design; the attempts compare among themselves at 
   Caux and GA): improvement 6.86 / 4.89 / 2.36 dB (IIP3 +2.94 / +1.32 / -0.83 dBm); the gain
   falls by 0.7 to 2.2 dB with it.
 
-Still 6.0 dB at the recorded design. Next candidates: a lead network instead of a lag (attempt 3
+None reached 8 dB. Next candidates: a lead network instead of a lag (attempt 3
 moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re-picked code.
 
 ## Bias (bias_beta, bias_aux)
@@ -295,3 +301,7 @@ another command is given.
     Ls). The auxbias error printed there (-36.9 to +29.9 mV) is corner tracking measured
     against tt's current, not mismatch, and shows the same temperature and resistor trend as
     item 42.
+46. **The ramp's margin at ff_hot is now 50 mV.** On the extracted core the gain comes within
+    1 dB of final at 1.39 V at ff_hot (1.37 V on the first landing's schematic), so POK, which
+    rises at 1.44 V there, leads it by 50 mV and READY by 2717 ns (ramp, `make check`,
+    2026-12-22, runs/signoff.md); item 27's 70 mV is the schematic's figure.
