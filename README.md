@@ -69,6 +69,10 @@ worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has a sigma 
 and supply (runs/crossings.md). Until the Verilog-A model exists, these records stand in for
 the model's IIP3 rows, which stay on signoff/pending.
 
+A clean-clone `.ci/run` takes 17 to 28 minutes on 8 cores of the development machine (two runs
+of the same commit's work, 2026-12-22); every run's CPU seconds and the 2-core estimate are in
+runs/signoff.md.
+
 The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, LVS and its own
 row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
 extraction with each instance's fingers merged back into one device, which halves the cost of
@@ -81,7 +85,7 @@ bench and flow, the model and the datasheet are the next work.
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 01:14 UTC, commit 10a1c70; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 01:47 UTC, commit e7fd981; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -94,7 +98,7 @@ From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 01:14 UTC, 
 | supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.29807 | uA | ff_cold temp=85 | 0.20283 | 0.29807 | met on the schematic | lna_core extracted, the rest schematic |
 | supply power with EN high, settled, extracted transistors | at most 12 | 4.7458 | mW | tt | 4.7458 | 4.7458 | met on the schematic | lna_core extracted, the rest schematic |
 | model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 |  | dB |  |  |  | not measured | - |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 0.071469 | dBm | tt | 0.071469 | 0.071469 | met on the schematic | lna_core extracted, the rest schematic |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 0.071851 | dBm | tt | 0.071851 | 0.071851 | met on the schematic | lna_core extracted, the rest schematic |
 | gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.145 | dB | ff_cold | 16.145 | 17.097 | met on the schematic | lna_core extracted, the rest schematic |
 | READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1136.1 | ns | ss_cold | 1136.1 | 1244.7 | met on the schematic | lna_core extracted, the rest schematic |
 | Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.945 |  | ss_hot | 1.945 | 2.5112 | met on the schematic | lna_core extracted, the rest schematic |
@@ -107,7 +111,7 @@ From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 01:14 UTC, 
 | IIP3 less that of the same stage with the auxiliary device off | at least 8 |  | dB |  |  |  | not measured (stretch) | - |
 | input 1 dB compression point at 2.44 GHz | at least -14 |  | dBm |  |  |  | not measured (stretch) | - |
 | with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 2717.4 | ns | ff_hot | 2717.4 | 11384 | met on the schematic | lna_core extracted, the rest schematic |
-| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -7.0961e-13 | mV | ff_cold temp=85 | -7.0961e-13 | 1.3742e-13 | met on the schematic | lna_core extracted, the rest schematic |
+| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -7.0913e-13 | mV | ff_cold temp=85 | -7.0913e-13 | 1.3758e-13 | met on the schematic | lna_core extracted, the rest schematic |
 | Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.5659 |  | ff_hot | 1.5659 | 1.6544 | met on the schematic | lna_core extracted, the rest schematic |
 | VB_AUX less the gate voltage at which Maux carries its intended 255.6 uA, mean +- 3 sigma of 24 samples; 35.9 mV is where a quadratic fit of the tt IIP3 against aux bias through the 8 codes of runs/trim.md (3.8 mV a code) falls 1 dB below its peak | at least -35.9, at most 35.9 | -7.6569 | mV | tt, 3sigma of 24 samples | -7.6569 | 7.1843 | met on the schematic | lna_core extracted, the rest schematic |
 <!-- /results -->
