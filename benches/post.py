@@ -15,7 +15,7 @@ F_NF = 2.44e9                       # NF at the band centre
 STAB_BAND = (0.1e9, 10e9)           # mu from 0.1 to 10 GHz
 F1, F2, PIN = 2.440e9, 2.450e9, -30.0   # two tones of -30 dBm available power each
 TT_WINDOW = 100e-9                  # two-tone window: the last 10 MHz period of the run
-TT_SETTLE_MIN = 20e-9               # least settling ahead of it
+TT_SETTLE_MIN = 45e-9               # least settling ahead of it (design notes item 38)
 F_WAKE = 2.44e9
 RAMP_S = 100e-6                     # benches/ramp.sp: the supply ramps 0 to vdd in 100 us
 
@@ -80,7 +80,7 @@ def _agree_run(name, tag):
                                   "v(xdut.g)", "v(xdut.s)")
     t1 = t[-1]
     t0 = t1 - TT_WINDOW
-    if t0 < TT_SETTLE_MIN:
+    if t0 < TT_SETTLE_MIN - 1e-12:
         raise meas.MeasError(f"agree: {name} ends at {t1:.4g} s, too short for a "
                              f"{TT_WINDOW:.3g} s window after settling")
     r = meas.two_tone(t, vo, F1, F2, t0, t1, PIN)
