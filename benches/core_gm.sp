@@ -1,7 +1,5 @@
 lna_core gm: Mmain's transconductance on its mirror bias
-* I_MAIN into the mirror finger sets G (about 0.84 V at tt); S is tied straight to VSS and the
-* cascode holds X, so the AC current into RFOUT is Mmain's drain current. Maux, Mrep and the
-* switches are off.
+* S on VSS and X held by the cascode, so RFOUT's AC current is Mmain's alone
 Vdd VDD 0 {vdd}
 Ven EN 0 {vdd}
 Ibm VDD VB_MAIN 48u

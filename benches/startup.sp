@@ -1,17 +1,6 @@
-startup -- bias_beta start-up: fast ramp, slow ramp, EN toggle, and DC from zero current
-* Run per corner by signoff, which supplies the models, .temp, vdd, corner_id
-* and the cells (bias_beta, bias_aux). Prints start_ns (worst of cases 1..3)
-* and op_on.
-*   case 1: VDD 0 -> vdd in 10 ns, EN tied to VDD
-*   case 2: VDD 0 -> vdd in 100 us, EN tied to VDD
-*   case 3: VDD steady (up in 10 ns at t = 0), EN high, low at 3 us, high
-*           at 5 us, through 1 kohm with 100 ps edges
-*   case 4: .op from a zero-current nodeset must reach the on state
-* Start time: from the later of EN rising and VDD at 90 %, to the last time
-* IMAIN enters and then stays within 5 % of its settled (end-of-run) value.
-* A case whose IMAIN ends below 15 uA has not started: then start_ns is
-* not printed. Also printed: each case's start time, pok_frac (IMAIN over
-* its final value when POK rises in the slow ramp) and op_on.
+hualna startup: bias_beta start-up on a fast ramp, a slow ramp, EN toggled, and DC from zero
+* Timed from the later of EN rising and VDD at 90 %; a case whose IMAIN ends below 15 uA has
+* not started and gives no start_ns.
 
 * ---- stimulus; the parameters are changed per case in .control
 .param tr=10n vfrac0=0 toff=1 ton=2

@@ -43,7 +43,7 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - medium
      - Step <= 5 mV (3.2 to 4.5 mV a code over the corners), offset PTAT, Maux on the
        exponential flank. The trim turned out to have little authority (H2)
-     - runs/trim.md, code-to-code IIP3 at every corner. Step 3.8 mV a code at tt (auxbias: 30.40 mV at code 1, eight units); the IIP3 moves 0.37 dB over the eight codes at tt and 0.77 to 0.98 dB at the other corners. Step met; the improvement stays under the stretch row (H2)
+     - runs/trim.md, code-to-code IIP3 at every corner. Step 3.8 mV a code at tt (auxbias at tt, 2026-12-22: 30.40 mV at code 1, eight units); the IIP3 moves 0.37 dB over the eight codes at tt and 0.77 to 0.98 dB at the other corners. Step met; the improvement stays under the stretch row (H2)
    * - R5
      - A one-unit replica gives 2.8 to 3.1 mV of aux-bias sigma, about 4 dB of IIP3 at the
        worst of 24 samples
@@ -83,7 +83,7 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - medium
      - A linear reference network in the same transient shows the floor; tolerances and step
        from convergence runs (design notes 33 and 39)
-     - agree.floor_dbc against agree.im3_dbc; the run record's CPU seconds. Floor -138 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit e7fd981; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
+     - agree.floor_dbc against agree.im3_dbc; the run record's CPU seconds. Floor -139.9 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit e7fd981; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
    * - S1
      - With EN tied to VDD on a slow ramp, READY rose before the gain settled
      - high

@@ -92,6 +92,18 @@ proc same {a b} {
     expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}
 }
 
+proc read_cell {file names} {
+    puts "merge_fingers: reading $file"
+    set lines [spice_lines $file]
+    foreach name $names {
+        set found [subcircuit $lines $name $file]
+        if {$found ne ""} {
+            return $found
+        }
+    }
+    fail "$file has no .subckt [join $names { or }]"
+}
+
 proc pair {a b} {
     lsort [list $a $b]
 }
@@ -101,12 +113,7 @@ proc finger_count {count} {
 }
 
 # Read the schematic's instances
-puts "merge_fingers: reading $schematic_file"
-set wanted [subcircuit [spice_lines $schematic_file] $cell $schematic_file]
-if {$wanted eq ""} {
-    fail "$schematic_file has no .subckt $cell"
-}
-lassign $wanted ports instances
+lassign [read_cell $schematic_file [list $cell]] ports instances
 
 # Group the schematic's instances by model, size and nets
 set schematic_groups [dict create]
@@ -128,15 +135,7 @@ foreach line $instances {
 }
 
 # Read Magic's netlist
-puts "merge_fingers: reading $extracted_file"
-set found [subcircuit [spice_lines $extracted_file] ${cell}_flat $extracted_file]
-if {$found eq ""} {
-    set found [subcircuit [spice_lines $extracted_file] $cell $extracted_file]
-}
-if {$found eq ""} {
-    fail "$extracted_file has no .subckt $cell or ${cell}_flat"
-}
-lassign $found layout_ports elements
+lassign [read_cell $extracted_file [list ${cell}_flat $cell]] layout_ports elements
 
 # Check the ports against the schematic's
 set port_of [dict create]

@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
-"""Fit report of hualna's main and auxiliary devices: least-squares cubic fits of Ids(Vgs).
+"""Fit report of Mmain and Maux (`make fit`)
 
-For each corner, an operating point of the whole macro gives the bias; one ngspice run then
-sweeps Vgs of Mmain (96 um) and Maux (128 um), both nfet_01v8 L = 0.15 um at Vds = V(X), and fits
-    Ids(Vgs0 + v) = I0 + K1 v + K2 v^2 + K3 v^3   over |v| <= window
-about each device's bias Vgs0. The window is the two-tone gate swing: two -30 dBm tones give
-10 mV peak each at a matched pin, the input's Q_in ~2 raises each to ~40 mV at the gate, so the
-sum peaks at about 80 mV. Derivative superposition needs K3_aux ~ -K3_main at the aux's bias;
-the report lists K3 of Maux over a range of its bias so the crossing point is visible.
-
-Writes doc/fit-report.md (generated; says so) from the runs it makes; needs ngspice and the
-kit under $PDK_ROOT. Usage: python3 model/fit_report.py [--out doc/fit-report.md]
+The fit window is the two-tone gate swing: two -30 dBm tones give 10 mV peak each at a matched
+pin, and Q_in ~2 raises each to ~40 mV at the gate, so the sum peaks near 80 mV.
 """
 import argparse
 import datetime

@@ -58,14 +58,14 @@ below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +0.07 dBm at th
 code; the same stage with Maux off gives -4.72 dBm. Of the 4.79 dB of improvement, 0.26 dB is
 what Maux's linear gain and its effect on the main gate drive alone give, and 4.53 dB is the
 cancellation itself. The stretch row asks 8 dB; the attempts are in doc/design-notes.md. The
-run's numerical floor, from a linear network on the same time steps, is -138 dBc against an
+run's numerical floor, from a linear network on the same time steps, is -140 dBc against an
 IM3 of -60 dBc.
 
 Records of longer runs, all on transistors (schematic core): the trim search at every corner
 (runs/trim.md, 2026-12-22) records codes 1 (tt), 7 (ss) and 0 (ff), with which the worst corner
 gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples at tt (runs/mismatch.md) the
 worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has a sigma of 2.47 mV
-(auxbias). Every block's shortest bench holds its rows at six crossings of devices, passives
+(auxbias, 24 samples in the run named below). Every block's shortest bench holds its rows at six crossings of devices, passives
 and supply (runs/crossings.md). Until the Verilog-A model exists, these records stand in for
 the model's IIP3 rows, which stay on signoff/pending.
 
@@ -144,7 +144,8 @@ results above, from the last sign-off run), `make plots`.
 | sequencer | SystemVerilog | synthesised by Yosys to the kit's cells |
 | layout, extraction | Tcl | Magic is driven by Tcl; the layout script draws from the kit's Tcl generators |
 | benches | ngspice decks | plain decks that signoff runs at every corner |
-| measurement, trim, records, plots | Python with numpy | tone integration and least-squares fits need numpy, which Tcl lacks |
+| measurement, plots | Python with numpy | tone integration and least-squares fits need numpy, which Tcl lacks |
+| trim search, mismatch and sign-off records | Python | they reuse the measurement code's readers and figures |
 | layout plot | Python | KLayout, which renders it, is scripted in Python or Ruby |
 | crossings record | Tcl | a table writer needs no numerical library, so the project's preferred language |
 | logic synthesis script | Tcl | Yosys reads Tcl |
