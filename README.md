@@ -69,9 +69,10 @@ worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has a sigma 
 and supply (runs/crossings.md). Until the Verilog-A model exists, these records stand in for
 the model's IIP3 rows, which stay on signoff/pending.
 
-A clean-clone `.ci/run` took 17, 28 and 31 minutes on 8 cores of the development machine in
-three runs of the same work (2026-12-22), whose speed varied about twofold between them; every
-run's CPU seconds and the 2-core estimate are in runs/signoff.md.
+A clean-clone `.ci/run` took 17, 28, 31 and 34 minutes on 8 cores of the development machine in
+four runs of the same work (2026-12-22), whose speed varied about twofold between them, so the
+30-minute aim is missed on its slow runs (signoff/pending); every run's CPU seconds and the
+2-core estimate are in runs/signoff.md.
 
 The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, LVS and its own
 row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
