@@ -16,7 +16,7 @@ CONFIGS := signoff/lna_core.toml signoff/hualna.toml
 all: signoff
 
 tools:
-	@for t in ngspice iverilog yosys magic netgen klayout $(SIGNOFF) $(PYTHON); do \
+	@for t in ngspice iverilog vvp yosys openroad openvaf tclsh magic netgen klayout $(SIGNOFF) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || \
 	  { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }

@@ -1,4 +1,4 @@
-hualna ac: gain and S11 over the band, ideal supply and bond wires
+hualna ac: gain and S11
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
@@ -13,8 +13,8 @@ Rclk clks CLK 1k
 set wr_singlescale
 set wr_vecnames
 
-* ideal supply
-* A main branch current under half its nominal 1.8 mA means a dead bias: no data is written.
+* measure on an ideal supply
+* skip a dead bias, under half of 1.8 mA
 op
 let imain_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
 print imain_ma
@@ -27,7 +27,7 @@ else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
 
-* bond wires on VDD and VSS
+* measure with bond wires
 alterparam bond = 1
 reset
 op
@@ -42,7 +42,7 @@ else
   echo "bias dead with bond wires; no figures"
 end
 
-* CPU seconds for the run record
+* record the CPU seconds
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -1,4 +1,4 @@
-hualna auxbias: aux bias error against Maux's gate voltage at its intended current
+hualna auxbias: aux bias error
 .include trim/codes.spice
 
 * set Maux's intended current, all 32 units
@@ -62,8 +62,8 @@ if ok_rep and ok_off and ok_vb
   print iaux_ua
 
 * find the gate voltage of the intended current
-* The crossing is taken on ln(I), nearly straight in Vg below threshold. GA does not load the
-* bias chain, so VB_AUX is read again from the sweep at full precision.
+* Interpolate on ln(I), which is nearly straight in Vg below threshold.
+* VB_AUX is read again from the sweep at full precision, since GA does not load the bias.
   dc vga $vlo_set $vhi_set 2m
   let lnratio = ln(i(vout)/iint)
   meas dc vg_int when lnratio=0
@@ -73,7 +73,7 @@ else
   echo "auxbias: bias dead (replica or offset current, or VB_AUX, out of range); no error_mv"
 end
 
-* CPU seconds for the run record
+* record the CPU seconds
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -1,9 +1,10 @@
 * hualna bench fixture
 
-* recorded trim code of this corner
+* read the trim codes and the cells
 .include trim/codes.spice
 .include cells/ind_q10.spice
 .include cells/hualna.spice
+* drive the corner's trim code
 Vt2 t2s 0 {trim_b2*vdd}
 Rt2 t2s TRIM2 1k
 Vt1 t1s 0 {trim_b1*vdd}
@@ -11,9 +12,8 @@ Rt1 t1s TRIM1 1k
 Vt0 t0s 0 {trim_b0*vdd}
 Rt0 t0s TRIM0 1k
 
-* bond wires from the board's VDD and ground to the macro's pads (VDDM, VSSM)
-* With bond = 0 each wire is bypassed by 1 uohm, so the supply is ideal. A deck sets bond = 1
-* (alterparam and reset) for its bond-wire case: 1 nH and 0.1 ohm on each supply.
+* bond the pads VDDM and VSSM
+* The wires are bypassed until a deck sets bond = 1 with alterparam and reset.
 .param bond = 0
 .subckt bondwire a b
 Lw a m 1n
@@ -23,7 +23,7 @@ Rbyp a b {bond > 0.5 ? 1e12 : 1e-6}
 XBVDD VDD VDDM bondwire
 XBVSS VSSM 0 bondwire
 
-* next stage and READY's receiver, on the macro's own ground
+* load RFOUT and READY on the macro's ground
 Cload RFOUT VSSM 150f
 Cready READY VSSM 5f
 XDUT RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDDM VSSM hualna

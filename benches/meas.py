@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""hualna measurements: ngspice `wrdata` output in, the benches' figures out.
-
-Every function raises MeasError when its figure cannot be formed (missing file or
-vector, unparsed line, NaN, a window outside the data or without whole periods, a band
-the data do not cover); none returns a default in its place.
-
-Conventions
-  * Tone amplitudes are complex peak values: v(t) = Re{A exp(j 2 pi f t)}.
-  * Levels in dB are 20 log10 of peak volts (dBV); dBc is relative to the mean of the
-    two fundamentals in dB.
-  * Input power is the available power of each tone from a 50-ohm source of EMF E:
-    P = E^2 / (8 * 50) = x^2 / (2 * 50), x the tone's peak voltage on a matched input.
-  * Noise densities are in V/sqrt(Hz), as ngspice writes them without `set sqrnoise`.
-
-CLI: python3 benches/meas.py {twotone,floor,settle,s11,gain,nf,mu} FILE ... prints
-"name = number" lines, or a message on stderr and a non-zero exit.
-"""
+"""hualna bench measurements"""
 
 import argparse
 import math
@@ -35,20 +19,18 @@ CHUNK = 100_000             # segments integrated at a time (bounds memory)
 
 
 class MeasError(Exception):
-    """A figure cannot be formed from the data given."""
+    """A figure cannot be formed from the data given, and no default stands in."""
 
 
-# ---------------------------------------------------------------- data in
+# read wrdata files
 
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
 def read_wrdata(path):
-    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+    """{lower-case name: array} of a wrdata file with wr_singlescale and wr_vecnames.
 
-    Line 1 names the columns; a complex vector is written as two adjacent columns of
-    the same name, re then im, and comes back as one complex array: x = re + j im.
-    Returns {lower-case name: numpy array}, the scale (time/frequency) included.
+    A complex vector's two columns of the same name come back as one complex array.
     """
     try:
         with open(path, encoding="ascii", errors="replace") as fh:
@@ -58,7 +40,7 @@ def read_wrdata(path):
     if not text.strip():
         raise MeasError(f"{path}: empty file")
     if not text.endswith("\n"):
-        # wrdata ends every row with a newline; a cut row may still parse as numbers
+        # a cut last row can still parse as numbers
         raise MeasError(f"{path}: last line has no newline (truncated file?)")
     lines = text.splitlines()
     while lines and not lines[-1].strip():
@@ -135,7 +117,7 @@ def vector(data, name, path="data"):
     return data[key]
 
 
-# ---------------------------------------------------------------- shared helpers
+# shared helpers
 
 def worst(values, kind="min"):
     """(index, value) of the least (kind="min") or largest (kind="max") value;
@@ -171,8 +153,11 @@ def db20(x):
 
 
 def _transient(t, v):
-    """Checked (t, v) with t strictly increasing: points closer than 1e-6 of the
-    median step to the previous one (breakpoint duplicates, 9-digit rounding) dropped."""
+    """Checked (t, v), with near-duplicate time points dropped.
+
+    A point within 1e-6 of the median step of the previous one is a breakpoint printed
+    twice or a 9-digit rounding.
+    """
     t = _finite("time", np.asarray(t, dtype=float))
     v = _finite("signal", np.asarray(v, dtype=float))
     if t.shape != v.shape or t.ndim != 1:
@@ -212,7 +197,7 @@ def _band(f, f_lo, f_hi):
     return f, mask
 
 
-# ---------------------------------------------------------------- tones
+# tones
 
 def check_whole_periods(f, t0, t1, rtol=PERIOD_RTOL):
     """Raise unless c = f (t1 - t0) is a whole number n >= 1, |c - n| <= rtol c."""
@@ -224,14 +209,10 @@ def check_whole_periods(f, t0, t1, rtol=PERIOD_RTOL):
 
 
 def tone_amplitude(t, v, f, t0, t1):
-    """Complex peak amplitude of frequency f (scalar or list) in v over [t0, t1]:
+    """Complex peak amplitude of f (scalar or list) in v over whole periods [t0, t1].
 
-        A = 2/(t1 - t0) * integral_t0^t1 v(t) exp(-j 2 pi f t) dt
-
-    v between samples is the cubic through the four nearest samples (Lagrange,
-    non-uniform steps, error ~ (2 pi f h)^4); each segment is integrated with
-    8-point Gauss-Legendre, exact to rounding while 2 pi f h < ~3. The window must
-    hold whole periods of every f (then other tones on the same grid do not leak).
+    v between samples is the cubic through the four nearest samples, integrated with
+    8-point Gauss-Legendre, because straight lines leave too high a floor.
     """
     t, v = _transient(t, v)
     amp = _amplitudes(t, v, np.atleast_1d(np.asarray(f, dtype=float)), t0, t1)
@@ -302,12 +283,10 @@ def _im3(t, v, f1, f2, t0, t1):
 
 
 def two_tone(t, v, f1, f2, t0, t1, pin_dbm):
-    """Two-tone intermodulation of v over [t0, t1] (whole periods of both tones).
+    """Two-tone IM3 and IIP3 of v over whole periods of both tones.
 
-    P_fund = mean of the fundamentals in dB; IM3 = the larger of 2f1-f2, 2f2-f1;
-    IIP3 = Pin + (P_fund - P_IM3)/2 = Pin - im3_dbc/2, Pin the available power of
-    each tone in dBm. Returns fund1_dbv, fund2_dbv, fund_dbv, im3_lo_dbc,
-    im3_hi_dbc (lo/hi by frequency), im3_dbc (worse) and iip3_dbm.
+    im3_dbc is the worse sideband against the mean fundamental, and
+    iip3_dbm = pin_dbm - im3_dbc/2 with pin_dbm each tone's available power.
     """
     r = _im3(t, v, f1, f2, t0, t1)
     r["iip3_dbm"] = float(pin_dbm - 0.5 * r["im3_dbc"])
@@ -332,20 +311,14 @@ def tone_gains(t, v_ref, v_outs, f, t0, t1):
 
 
 def linear_iip3_change(d_gain_db, d_drive_db):
-    """IIP3 change in dB that linear changes alone give, at a fixed cubic coefficient.
-
-    With the input-to-output gain G and the main device's gate drive A (both per input
-    volt), IM3 at the output goes as K3 A^3 and the fundamental as G, so
-    IIP3 = const + G_dB / 2 - 1.5 A_dB. For the change from one stage to another:
-    d_gain_db / 2 - 1.5 d_drive_db.
-    """
+    """IIP3 change from gain and gate-drive changes alone, at a fixed K3, in dB."""
     for name, x in (("gain change", d_gain_db), ("drive change", d_drive_db)):
         if not math.isfinite(x):
             raise MeasError(f"linear_iip3_change: {name} is not finite")
     return 0.5 * d_gain_db - 1.5 * d_drive_db
 
 
-# ---------------------------------------------------------------- time domain
+# time domain
 
 def settle_grid(t, f, t_en, n_cycles=10):
     """(W, count): window length W = n_cycles/f and the number of whole windows
@@ -373,13 +346,10 @@ def settle_windows(t, v, f, t_en, n_cycles=10):
 
 
 def envelope_settle(t, v, f, t_en, n_cycles=10, tol_db=1.0):
-    """Settle time of the amplitude of f after t_en, and its final amplitude.
+    """(settle_s, final amplitude) of f after t_en, in windows of n_cycles periods.
 
-    |A_k| in windows k = 0, 1, ... of n_cycles periods from t_en; final = mean of
-    the last three |A_k|; settle = end of the last window with
-    |20 log10(|A_k| / final)| > tol_db, less t_en (0 if none). Raises when the run
-    is too short to call it settled: the last three windows span more than tol_db/10.
-    Returns (settle_s, final_amplitude).
+    The final amplitude is the mean of the last three windows, which must agree within
+    tol_db/10. Settling ends with the last window more than tol_db from it.
     """
     starts, amps = settle_windows(t, v, f, t_en, n_cycles)
     final = float(np.mean(amps[-3:]))
@@ -399,9 +369,7 @@ def envelope_settle(t, v, f, t_en, n_cycles=10, tol_db=1.0):
 
 
 def edge_time(t, v, level, rising=True, after=None):
-    """First time at or after `after` where v crosses `level` (rising: from below to
-    at/above; falling: from above to at/below), linearly interpolated:
-    t_c = t_k + (level - v_k) (t_k+1 - t_k) / (v_k+1 - v_k)."""
+    """First crossing of level at or after `after`, linearly interpolated."""
     t, v = _transient(t, v)
     after = t[0] if after is None else after
     s = v - level
@@ -417,12 +385,10 @@ def edge_time(t, v, level, rising=True, after=None):
     return float(tc[0])
 
 
-# ---------------------------------------------------------------- small signal
+# small signal
 
 def s11_db(f, v_rfin, vs, f_lo, f_hi):
-    """Worst input reflection over [f_lo, f_hi]: S11 = 2 V(RFIN)/Vs - 1, Vs the
-    complex EMF of the 50-ohm source (scalar or per point). Returns (dB, Hz); a
-    perfect match is clipped to DB_FLOOR."""
+    """(dB, Hz) of the worst S11 = 2 V(RFIN)/Vs - 1 in the band, Vs the source's EMF."""
     f, mask = _band(f, f_lo, f_hi)
     vin = _finite("v(rfin)", np.asarray(v_rfin, dtype=complex))
     vs = np.asarray(vs, dtype=complex)
@@ -436,8 +402,7 @@ def s11_db(f, v_rfin, vs, f_lo, f_hi):
 
 
 def gain_db(f, v_out, v_in, f_lo, f_hi, kind="min"):
-    """Least (kind="min") or greatest (kind="max") voltage gain over [f_lo, f_hi]:
-    20 log10 |Vout/Vin|. Returns (dB, Hz)."""
+    """(dB, Hz) of the least or, with kind="max", greatest voltage gain in the band."""
     f, mask = _band(f, f_lo, f_hi)
     vo = _finite("v_out", np.asarray(v_out, dtype=complex))
     vi = _finite("v_in", np.asarray(v_in, dtype=complex))
@@ -449,18 +414,11 @@ def gain_db(f, v_out, v_in, f_lo, f_hi, kind="min"):
 
 
 def nf_db(f, onoise_total, onoise_source, temp_c, f0, inoise_total=None, r_source=Z0):
-    """Noise figure at f0 from one ngspice .noise run with per-device contributions.
+    """Noise figure at f0 from one .noise run with per-device densities in V/sqrt(Hz).
 
-    With S = density^2 at the output, S_src the source resistor's part and T the
-    bench temperature in K:
-        F = (S_tot - S_src + S_src 290/T) / (S_src 290/T),   NF = 10 log10 F.
-    f0 must be a point of the sweep. Given inoise_total (input-referred, = onoise/|H|),
-    the source's part referred to the input must be 4 k T r_source within 1 %; this
-    catches a wrong vector, `set sqrnoise` (squared densities) or a temperature other
-    than the bench's. Deck (default sparse solver: .noise fails under option KLU):
-        noise v(rfout) vs lin 1 2.44e9 2.44e9 1   (last 1: per-device contributions)
-        setplot noise1                            (.noise leaves noise2 current)
-        wrdata F onoise_spectrum inoise_spectrum onoise_<source resistor>
+    F = (S_tot - S_src + S_src 290/T) / (S_src 290/T) on squared densities, T the bench's.
+    Given inoise_total, the source's part must be 4kT r_source within 1 %, which catches
+    a wrong vector or `set sqrnoise`.
     """
     f = _finite("frequency", np.real(np.asarray(f)))
     _same_length(f, onoise_total=np.asarray(onoise_total),
@@ -493,15 +451,9 @@ def nf_db(f, onoise_total, onoise_source, temp_c, f0, inoise_total=None, r_sourc
 
 
 def s_matrix(v1_p1, v2_p1, v1_p2, v2_p2, emf=1.0):
-    """2x2 S matrix per frequency, shape (N, 2, 2), from two AC runs.
+    """S matrices, shape (N, 2, 2), from run 1 with port 1 driven and run 2 with port 2.
 
-    Deck: both ports fed from a source of EMF E in series with 50 ohm (DC-blocked as
-    the circuit needs). Run 1 drives port 1 (E at port 1, 0 at port 2), run 2 port 2:
-        v1 e1 0 dc 0 ac 1   rs1 e1 p1 50     v2 e2 0 dc 0 ac 0   rs2 e2 p2 50
-        ac ... ; wrdata run1 v(p1) v(p2)
-        alter v1 ac = 0 ; alter v2 ac = 1
-        ac ... ; wrdata run2 v(p1) v(p2)
-    Then S11 = 2 V1/E - 1, S21 = 2 V2/E (run 1); S22 = 2 V2/E - 1, S12 = 2 V1/E (run 2).
+    Each port is fed through 50 ohm, the driven one from an EMF E.
     """
     arrs = [_finite(n, np.asarray(x, dtype=complex)) for n, x in
             (("v1 run 1", v1_p1), ("v2 run 1", v2_p1), ("v1 run 2", v1_p2), ("v2 run 2", v2_p2))]
@@ -543,9 +495,10 @@ def mu_min(f, s, f_lo, f_hi):
 
 
 def supply_settle(vsup, gain_db, tol_db=1.0):
-    """Lowest supply above which the gain stays within tol_db of its value at the highest
-    supply: the quasi-static settling point of a slow supply ramp. vsup need not be sorted;
-    the points are taken in rising order of supply. Returns (v_settle, gain at the top)."""
+    """(v_settle, top gain): the lowest supply above which the gain stays within tol_db.
+
+    The points may come in any order.
+    """
     v = np.asarray(vsup, dtype=float)
     g = np.asarray(gain_db, dtype=float)
     if v.ndim != 1 or v.shape != g.shape or v.size < 2:
@@ -563,7 +516,7 @@ def supply_settle(vsup, gain_db, tol_db=1.0):
     last = outside[-1]
     return float(v[last + 1]), float(top)
 
-# ---------------------------------------------------------------- CLI
+# command line
 
 def _tran_vec(path, node):
     data = read_wrdata(path)

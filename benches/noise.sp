@@ -1,4 +1,4 @@
-hualna noise: noise figure at 2.44 GHz from .noise
+hualna noise: noise figure
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
@@ -10,13 +10,13 @@ Vclk clks 0 0
 Rclk clks CLK 1k
 .control
 
-* main branch current; a dead bias writes no data
+* check the main branch current
 op
 let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
 let imain_ma = imain*1e3
 print imain_ma
 
-* output noise with per-device contributions
+* run .noise with per-device contributions
 * The default sparse solver is kept: KLU breaks .noise.
 if imain > 0.9e-3
   noise v(RFOUT) Vs lin 1 2.44e9 2.44e9 1
@@ -28,7 +28,7 @@ else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
 
-* CPU seconds for the run record
+* record the CPU seconds
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

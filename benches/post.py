@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import meas  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 BAND = (2.400e9, 2.4835e9)          # the specification's band
 F_NF = 2.44e9                       # NF at the band centre
@@ -104,7 +105,11 @@ def improvement(on, off):
 def post_agree():
     on = _agree_run("agree_on.dat", "")
     off = _agree_run("agree_off.dat", "auxoff_")
-    return on + off + improvement(dict(on), dict(off))
+    folder = os.path.dirname(_path("cells.spice"))
+    model = dict(model_bench.model_figures(folder, _path("cells.spice"), p1db=False))
+    return on + off + improvement(dict(on), dict(off)) + [
+        ("model_iip3_dbm", model["iip3_dbm"]),
+        ("delta_db", model["iip3_dbm"] - dict(on)["iip3_dbm"])]
 
 
 def post_agree_on():
@@ -182,7 +187,7 @@ def main(argv):
         for name, val in rows:
             if not meas.math.isfinite(val):
                 raise meas.MeasError(f"{name} is not a finite number")
-    except (meas.MeasError, KeyError, ValueError) as err:
+    except (meas.MeasError, model_bench.ModelError, KeyError, ValueError, OSError) as err:
         print(f"post.py {argv[1]}: error: {err}", file=sys.stderr)
         return 1
     sys.stdout.write("".join(f"{n} = {v:.6g}\n" for n, v in rows))

@@ -1,4 +1,4 @@
-hualna stab: Edwards-Sinsky mu of RFIN to RFOUT, ideal supply and bond wires
+hualna stab: Edwards-Sinsky mu
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
@@ -16,8 +16,8 @@ Rclk clks CLK 1k
 set wr_singlescale
 set wr_vecnames
 
-* ideal supply
-* An unbiased two-port is passive and shows mu > 1, so a dead bias writes no data.
+* measure on an ideal supply
+* Skip a dead bias, whose passive two-port would show mu > 1.
 op
 let imain_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
 print imain_ma
@@ -32,7 +32,7 @@ else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
 
-* bond wires on VDD and VSS
+* measure with bond wires
 alterparam bond = 1
 reset
 alter @Vs[acmag] = 1
@@ -51,7 +51,7 @@ else
   echo "bias dead with bond wires; no figures"
 end
 
-* CPU seconds for the run record
+* record the CPU seconds
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

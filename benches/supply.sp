@@ -1,11 +1,11 @@
-hualna supply: off current with CLK running, then supply power once enabled
+hualna supply: off current and power
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include build/logic/wake_seq_tr.spice
 Vs src 0 0
 Rs src RFIN 50
 
-* EN low until 2 us; CLK at 32 MHz throughout
+* hold EN low until 2 us, clock at 32 MHz
 Ven ens 0 pwl(0 0 2u 0 2.0001u {vdd})
 Ren ens EN 1k
 Vclk clks 0 pulse(0 {vdd} 7n 100p 100p {15.625n-100p} 31.25n)
@@ -15,7 +15,7 @@ Rclk clks CLK 100
 option klu
 tran 0.1n 4u 0 0.5n
 
-* off: 32 whole clock periods with EN low
+* measure the off current over 32 periods
 meas tran iavg_off avg i(Vdd) from=1.0u to=2.0u
 meas tran rfin_off avg v(RFIN) from=1.0u to=2.0u
 let off_ua = -iavg_off*1e6
@@ -23,8 +23,8 @@ let rfin_off_mv = rfin_off*1e3
 print off_ua
 print rfin_off_mv
 
-* on: 16 whole periods after READY (near 3.53 us)
-* The first 30 ns still hold counted clocks, about 6 uA of logic current against 2.6 mA.
+* measure the power over 16 periods after READY
+* The window's first 30 ns still count clocks, about 6 uA against 2.6 mA.
 let psup = -i(Vdd)*v(VDD)
 meas tran pavg_on avg psup from=3.5u to=4.0u
 let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
@@ -38,7 +38,7 @@ else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no power figure"
 end
 
-* CPU seconds for the run record
+* record the CPU seconds
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

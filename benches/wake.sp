@@ -1,11 +1,11 @@
-hualna wake: EN rising under a -30 dBm tone, whole circuit with its sequencer RTL
+hualna wake: EN under a tone
 .model wake_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/wake_seq.vvp"]
 + delay=0.6n
 .include benches/fixture.spice
 Vdd VDD 0 {vdd}
 .include logic/wake_seq_cosim.spice
 
-* 2.44 GHz tone from t = 0, EN at 100 ns, CLK at 32 MHz
+* drive the tone, EN at 100 ns and CLK
 .param ptone = 0.02
 Vtone src 0 dc 0 sin(0 {ptone} 2.44e9 0 0 0)
 Rs src RFIN 50
@@ -17,11 +17,11 @@ Rclk clks CLK 100
 .control
 option reltol=1e-4 klu
 
-* one transient only: d_cosim's Icarus object cannot be run twice
-* READY comes up to 1.6 us after EN; the gain is read over the last 100 ns.
+* run one transient, as d_cosim cannot run twice
+* READY can take 1.6 us after EN, and the gain is read over the last 100 ns.
 tran 10p 2.0u 0 10p
 
-* main branch current at the end; a dead bias writes no data
+* check the final main branch current
 let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
 meas tran imain_end avg imain from=1.9u to=2.0u
 let imain_ma = imain_end*1e3
@@ -34,7 +34,7 @@ else
   echo "bias dead: main branch current below half of its nominal 1.8 mA; no figures"
 end
 
-* CPU seconds for the run record
+* record the CPU seconds
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -1,15 +1,18 @@
 * hualna top level
-* Wiring only; benches define wake_seq_ckt (d_cosim RTL or the kit's cells).
 .subckt hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS
+* place the passive network
 XNET RFIN A G S GA VB_MAIN VB_AUX CASG RFOUT VDD VSS lna_network
-* Lg: 11.2 nH resonates Cgs + Cgsx + wiring at 2.44 GHz, 17 ohm of loss
+* place the off-core coils
+* Lg: 11.2 nH resonates Cgs, Cgsx and wiring at 2.44 GHz
 XLG A G ind_q10 L=11.2n
 * Ls: 0.6 nH sets the real part, gm Ls / Ctot ~30 ohm
 XLS S VSS ind_q10 L=0.6n
 * Ld: 20 nH tunes out RFOUT's ~0.2 pF and carries the DC
 XLD VDD RFOUT ind_q10 L=20n
+* place the core and bias blocks
 XCORE G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS lna_core
 XBIAS EN VDD VSS VB_MAIN VREP IOFF CASG POK bias_beta
 XAUX EN VDD VSS VREP IOFF VB_AUX TRIM2 TRIM1 TRIM0 bias_aux
+* Each bench defines wake_seq_ckt, as d_cosim RTL or the kit's cells.
 XSEQ CLK EN POK READY VDD VSS wake_seq_ckt
 .ends hualna

@@ -1,8 +1,8 @@
-* lna_core: drawn core of hualna
-* Units nfet_01v8 W=4 L=0.15 nf=2, one instance each so every unit keeps its own mismatch draw
+* lna_core amplifier core
 .subckt lna_core G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS
 
-* Mmain: 96 um at 1.78 mA (tt), past its gm3 zero so K3 is compressive at every corner
+* Every 4 um unit is its own instance to keep its own mismatch draw.
+* Mmain: 96 um at 1.78 mA, K3 compressive at every corner
 XMm1 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm2 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm3 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -28,7 +28,7 @@ XMm22 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 XMm23 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Maux: 128 um on the exponential flank (2.0 uA/um at tt), source on VSS (modified DS)
+* Maux: 128 um at 2.0 uA/um on the exponential flank, source on VSS
 XMa1 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa2 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa3 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -62,7 +62,7 @@ XMa30 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.
 XMa31 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa32 X GA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Mrep: replica of Maux, 32 units interleaved with it, 500 uA into its diode
+* Mrep: Maux's replica, interleaved with it, 500 uA
 XMr1 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr2 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr3 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -96,13 +96,13 @@ XMr30 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 
 XMr31 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr32 VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Mmir: one 2 um finger, 1:48 against Mmain, off the unit grid
+* Mmir: one 2 um finger, 1:48 to Mmain
 XMmir VB_MAIN VB_MAIN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
-* Mcas: 96 um like Mmain, so Mmain keeps Vds ~0.47 V with CASG ~1.34 V (tt)
+* Mcas: 96 um, Mmain's Vds 0.47 V at CASG 1.34 V (tt)
 XMc RFOUT CASG X VSS sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=48 ad=13.92 pd=110 as=14.5 ps=115
 
-* power-down: EN low pulls every bias gate and CASG to VSS
+* pull the bias gates and CASG low with EN low
 XMinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
 XMinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 pd=1.58 as=0.145 ps=1.58
 XMsm VB_MAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58

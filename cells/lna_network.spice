@@ -1,43 +1,43 @@
-* lna_network: passives around lna_core
-* MIM top plate (c0) on the node that best takes its parasitic; res_high_po ~325 ohm/sq
+* lna_network passives
 .subckt lna_network RFIN A G S GA VB_MAIN VB_AUX CASG RFOUT VDD VSS
 
-* input
-* Cin: 2 pF DC block, -j33 ohm absorbed into Lg's resonance
+* match the input
+* Each MIM top plate (c0) is on the node that best takes its parasitic.
+* Cin: 2 pF DC block, its -j33 ohm taken into Lg's resonance
 XCin A RFIN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Rin: 20 kohm holds RFIN at 0 V in both states, < 0.1 dB of NF
 XRin RFIN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
-* Cgsx: 117 fF beside Cgs for Q_in ~2, sized on the extracted core
+* Cgsx: 117 fF for Q_in ~2, sized on the extracted core
 XCgsx G S sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
-* main bias
-* Rbm: 20 kohm, > 50x the gate's resonant impedance, tau ~8 ns with the gate
+* bias the main gate
+* Rbm: 20 kohm, over 50x the gate's resonant impedance
 XRbm VB_MAIN G VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Cvbm: 1 pF filters the mirror diode's and Rbm's noise
 XCvbm VB_MAIN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* aux gate
-* Caux: 1 pF from G; divider 0.85 against GA's ~180 fF, tau ~20 ns with Rba
+* bias the aux gate
+* Caux: 1 pF, passes 0.85 of V(G) into GA's 180 fF
 XCaux G GA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * Rba: 20 kohm, as Rbm
 XRba VB_AUX GA VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Cvba: 1 pF filters the offset string's noise
 XCvba VB_AUX VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* cascode gate
-* Ccasg: 2 pF, AC ground for Mcas to 10 GHz; tau 22 to 40 ns with the replica stack
+* decouple the cascode gate
+* Ccasg: 2 pF, AC ground for Mcas up to 10 GHz
 XCcasg CASG VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* load
-* Rload: 90 ohm de-Qs Ld to 15 to 17 dB of gain; four 360 ohm legs
+* load the drain
+* Rload: four 360 ohm legs, 90 ohm for 15 to 17 dB of gain
 XRl1 VDD RFOUT VSS sky130_fd_pr__res_high_po w=5.73 l=5.06
 XRl2 VDD RFOUT VSS sky130_fd_pr__res_high_po w=5.73 l=5.06
 XRl3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=5.73 l=5.06
 XRl4 VDD RFOUT VSS sky130_fd_pr__res_high_po w=5.73 l=5.06
 
-* supply
+* decouple the supply
 * Cdec: 10 pF, -j6.5 ohm at 2.44 GHz
 XCdec VDD cdm sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-* Rcdm: 14.5 ohm damps Cdec against two 1 nH bond wires (1.1 GHz, mu -1.5 undamped)
+* Rcdm: 14.5 ohm damps Cdec against the bond wires
 XRcdm cdm VSS sky130_fd_pr__res_generic_po w=10 l=3
 .ends lna_network

@@ -51,7 +51,8 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - Mrep has Maux's 32 units, interleaved with them in the common-centroid array; every
        unit is its own instance, so each keeps its own mismatch draw
      - auxbias (project row aux_bias_mismatch, 24 samples at tt) and `make mismatch`
-       (runs/mismatch.md, 24 samples of the transistor two-tone). Aux-bias error mean -0.24 mV, sigma 2.47 mV, mean +- 3 sigma -7.7 to +7.2 mV against +-35.9 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`, 2026-12-22; design note 44); two-tone over 24 samples: worst -0.60 dBm, sigma 0.31 dB (runs/mismatch.md). Met. The sigma is above the plan's 2 mV target
+       (runs/mismatch.md, 24 samples of the transistor two-tone); model.iip3_dbm over 24
+       samples (row iip3_mismatch). Aux-bias error mean -0.24 mV, sigma 2.47 mV, mean +- 3 sigma -7.7 to +7.2 mV against +-35.9 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`, 2026-12-22; design note 44); two-tone over 24 samples: worst -0.60 dBm, sigma 0.31 dB (runs/mismatch.md); the model over the same 24 seeds: worst -2.09 dBm, sigma 0.62 dB (`signoff sim signoff/hualna.toml model`, 2026-12-22; design note 50). Met. The sigma is above the plan's 2 mV target
    * - R6
      - A Q = 10 tank load gives about 50 dB of gain, and the two-tone output clips
      - high
@@ -63,14 +64,17 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - medium
      - None needed: the aux-off stage's IM3 is as strong at the cold corners as at tt (-50.5 and -50.9 against -50.2 dBc), and ff_cold cancels best of the five corners (6.2 dB). The limit at ss_cold is the offset's temperature law (design note 42)
      - doc/fit-report.md (`make fit`) and the cancellation at every corner in runs/trim.md.
-       Fitted K3_main -14.7 and -11.9 mA/V^3 at ss_cold and ff_cold against -35.4 at tt, yet improvement > 0 at every corner and code (2.9 to 6.2 dB, schematic core). Closed
+       Fitted K3_main -14.7 and -11.9 mA/V^3 at ss_cold and ff_cold against -35.4 at tt, yet improvement > 0 at every corner and code (2.9 to 6.2 dB, schematic core); model.improvement_db 0.8 to 3.5 dB, above zero at every corner (`signoff sim signoff/hualna.toml model`, 2026-12-22). Closed
    * - R8
      - Second-order products through the shared Ls remix into IM3 that a bare polynomial model
        misses
      - medium
-     - Maux's source on VSS (modified derivative superposition); the model (next) carries K2
-       inside the real linear network
-     - agree.delta_db once the model exists (pending); the shared-Ls stall is design note 1
+     - Maux's source on VSS (modified derivative superposition); the Verilog-A model carries
+       K2 inside the macro's own linear network (design note 47)
+     - agree.delta_db at tt, and the model's IIP3 with K2 set to zero (model.k2_zero_iip3_dbm).
+       delta_db -0.61 dB (model -0.54 dBm, transistors +0.07 dBm; `signoff sim
+       signoff/hualna.toml agree --corner tt`, 2026-12-22); with K2 zeroed the model gives
+       -2.08 dBm, so the remix is worth 1.5 dB and the model must keep it (design note 49). Met
    * - R9
      - A start-up that only kicks on an edge, or a dead bias, can pass
      - high
@@ -83,7 +87,9 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - medium
      - A linear reference network in the same transient shows the floor; tolerances and step
        from convergence runs (design notes 33 and 39)
-     - agree.floor_dbc against agree.im3_dbc; the run record's CPU seconds. Floor -139.9 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit e7fd981; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
+     - agree.floor_dbc against agree.im3_dbc, model.floor_dbc against model.im3_dbc; the run
+       record's CPU seconds. Model floor -137 to -146 dBc against IM3 -56 to -61 dBc over the
+       corners and samples (`signoff sim signoff/hualna.toml model`, 2026-12-22). Floor -139.9 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit e7fd981; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
    * - S1
      - With EN tied to VDD on a slow ramp, READY rose before the gain settled
      - high
@@ -125,9 +131,12 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
    * - H6
      - A TRIM-bit reversal moves IIP3 by under 0.5 dB and would not be caught
      - medium
-     - The second circuit fault is the offset string reversed (VB_AUX = VREP + offset); it
-       comes with the model, which it must fail
-     - pending (fault_offset_reversed) until the model exists
+     - The second circuit fault is a bias slip that fails spec:iip3 through the model: Rba
+       returned to VB_MAIN, as a copied Rbm line would leave it. The planned reversal of the
+       offset string cannot be made by a wiring slip here (design note 52)
+     - [[fault]] aux_bias_net (tests/faults/aux_bias_net.patch): the model's IIP3 at tt falls
+       to -8.90 dBm, improvement -5.4 dB (`python3 model/bench.py` on the patched cells at tt,
+       2026-12-22); caught by the faults check of the whole run
    * - H7
      - CI did not finish on a machine about 5 times slower per core
      - high

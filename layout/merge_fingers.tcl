@@ -332,6 +332,35 @@ dict for {layout_key match} $matched {
     }
 }
 
+# Name the inner nets as the schematic does
+set schematic_case [dict create]
+foreach line $instances {
+    foreach net [lindex [device $line] 1] {
+        dict set schematic_case [string tolower $net] $net
+    }
+}
+proc renamed {net} {
+    global net_map schematic_case
+    set key [string tolower $net]
+    if {[dict exists $net_map $key]} {
+        return [dict get $schematic_case [dict get $net_map $key]]
+    }
+    return $net
+}
+dict for {name line} $devices {
+    set words [regexp -all -inline {\S+} $line]
+    foreach index {1 2 3 4} {
+        lset words $index [renamed [lindex $words $index]]
+    }
+    dict set devices $name [join $words " "]
+}
+set capacitors [lmap line $capacitors {
+    set words [regexp -all -inline {\S+} $line]
+    lset words 1 [renamed [lindex $words 1]]
+    lset words 2 [renamed [lindex $words 2]]
+    join $words " "
+}]
+
 # Write the netlist in the schematic's order
 file mkdir [file dirname $output_file]
 set handle [open $output_file.tmp w]

@@ -1,33 +1,9 @@
-* cells_check.sp -- wake_seq synthesised to sky130_fd_sc_hd, at transistor
-* level (kit cell subcircuits, kit models at tt, 27 C, 1.8 V).
-*
-* Run from the repository root, after `make -f logic/Makefile`:
-*     ngspice -b logic/cells_check.sp
-*
-* Prints
-*   idd_off_na      average VPWR current, en low, pok low, clk running at
-*                   32 MHz (0.1..1.1 us, 32 whole clock periods)
-*   idd_off_pok_na  the same with pok high (en still low), 1.1..2.1 us
-*   idd_leak_na     second copy with clk stopped: leakage alone
-*   gclk_off_mv     peak of the gated clock while off (must stay ~0)
-*   idd_count_ua    average VPWR current while counting (2.3..3.3 us)
-*   idd_ready_na    average VPWR current after READY, clk running
-*                   (3.55..3.925 us, 12 whole periods)
-*   gclk_ready_mv   peak of the gated clock after READY (must stay ~0)
-*   ready_ns        READY rise (0.9 V) after EN rise (0.9 V), expected
-*                   41..42 periods of 31.25 ns + cell delay (wake_seq.sv)
-*   ready_off_ns    READY fall after EN fall
-*
-* At tt the off current is almost all the kit ICG's (dlclkp_1) internal
-* clock inverters switching with clk, about 0.23 uA; leakage alone is
-* about 0.4 nA (idd_leak_na).
-*
-* The off currents are averages over a transient after the flops were
-* cleared, not an .op: at the operating point the flops' latches may sit
-* at their metastable midpoint and draw crowbar current.
-*
-* The subcircuit (build/logic/wake_seq_cells.spice, from logic/synth.tcl):
-*   .subckt wake_seq_cells clk en pok ready VPWR VGND
+* wake_seq kit cells at transistor level
+
+* Run from the repository root after `make -f logic/Makefile`. Currents are
+* averaged over a transient once the flops are cleared, because at an operating
+* point the flops' latches can sit at their metastable midpoint and draw crowbar
+* current.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -37,35 +13,30 @@
 .param tclk=31.25n
 .temp 27
 
-* Supplies: one per copy so that each current is seen alone.
+* Supplies, one a copy
 vdd  vpwr  0 {vdd}
 vdd2 vpwr2 0 {vdd}
 
-* Inputs: ideal sources behind 100 ohm (a pin or an upstream driver),
-* 100 ps edges.
+* Inputs behind 100 ohm
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_s clk 100
-* EN: low until 2.2 us, high to 4.0 us, low after (READY clear)
 ven  en_s  0 pwl(0 0 2200n 0 2200.1n {vdd} 4000n {vdd} 4000.1n 0)
 ren  en_s  en 100
-* POK: low until 1.1 us, high after
 vpok pok_s 0 pwl(0 0 1100n 0 1100.1n {vdd})
 rpok pok_s pok 100
 
-* The synthesised sequencer: clk en pok ready VPWR VGND
+* Sequencer and its READY load
 x1 clk en pok ready vpwr 0 wake_seq_cells
-* READY load: a few cell inputs and some wire
 cready ready 0 10f
 
-* Second copy for leakage alone: clk stopped low, en and pok low.
+* Second copy for leakage alone, clock stopped
 x2 0 0 0 ready2 vpwr2 0 wake_seq_cells
 cready2 ready2 0 10f
 
 .control
 set num_threads=1
-* tstep 0.5 ns (also the largest step): the 100 ps source edges are
-* breakpoints, and 0.1 ns steps move the results by under 1 %. A 20 ps
-* tstep aborted at 1.1 us ("timestep too small", at the POK breakpoint).
+* Keep tstep at 0.5 ns. A 20 ps tstep aborted at the POK breakpoint (timestep
+* too small), and 0.1 ns steps move the results by under 1%.
 tran 0.5n 4.2u
 let idd  = -i(vdd)
 let idd2 = -i(vdd2)

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""hualna model fit: the cubic Taylor coefficients of a device's Ids(Vgs).
-
-Derivative superposition cancels the main device's K3 with the auxiliary device's,
-so K1, K2 and K3 are fitted to a DC sweep around each bias.
-
-CLI: python3 model/fit.py FILE --vgs v(g) --ids i(vd) --v0 0.55 --window 0.1
-prints i0, k1, k2, k3 and rms (A, A/V, A/V^2, A/V^3, A).
-"""
+"""Cubic fit of a device's Ids(Vgs)"""
 
 import argparse
 import sys
@@ -33,9 +26,11 @@ class CubicFit(NamedTuple):
 
 
 def cubic_fit(vgs, ids, v0, window):
-    """Least-squares Ids = I0 + K1 v + K2 v^2 + K3 v^3, v = Vgs - v0, over
-    |v| <= window (at least 8 points). Solved on v/window for conditioning, then
-    K_n = c_n / window^n. Returns CubicFit(i0, k1, k2, k3, rms residual)."""
+    """Least-squares Ids = I0 + K1 v + K2 v^2 + K3 v^3, v = Vgs - v0, over |v| <= window.
+
+    The fit is solved on v/window for conditioning. The CubicFit is in A, A/V, A/V^2,
+    A/V^3 and A (rms residual).
+    """
     vgs = np.asarray(vgs, dtype=float)
     ids = np.asarray(ids, dtype=float)
     if vgs.shape != ids.shape or vgs.ndim != 1:

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Fit report of Mmain and Maux (`make fit`)
-
-The fit window is the two-tone gate swing: two -30 dBm tones give 10 mV peak each at a matched
-pin, and Q_in ~2 raises each to ~40 mV at the gate, so the sum peaks near 80 mV.
-"""
+"""Fit report of Mmain and Maux"""
 import argparse
 import datetime
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
@@ -16,13 +11,14 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from model import bench as model_bench  # noqa: E402
 from model.fit import cubic_fit  # noqa: E402
 
 CORNERS = [  # name, process, vdd, temp, res/cap, corner_id  (the locked corners)
     ("tt", "tt", 1.8, 27, "nom", 0), ("ss_cold", "ss", 1.62, -20, "high", 1),
     ("ss_hot", "ss", 1.62, 85, "high", 2), ("ff_cold", "ff", 1.98, -20, "low", 3),
     ("ff_hot", "ff", 1.98, 85, "low", 4)]
-WINDOW = 0.080          # V, two-tone gate swing (see above)
+WINDOW = 0.080          # V, peak gate swing of two -30 dBm tones at Q_in ~2
 AUX_STEPS = [-0.06, -0.04, -0.02, 0.0, 0.02, 0.04]   # V about the aux's own bias
 KIT = "{pdk}/sky130A/libs.tech/combined"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
@@ -93,26 +89,12 @@ wrdata {d}/aux.dat -i(Vda)
 """
 
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-
 def ngspice(deck_text, work, name):
-    """One ngspice run in the scratch folder, in the kit's compatibility mode (hsa: without
-    it the kit's nfet_01v8 gives about 20% more current than the sign-off's runs)."""
-    with open(os.path.join(work, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT.format(root=ROOT))
-    deck = os.path.join(work, name)
-    with open(deck, "w") as f:
-        f.write(deck_text)
-    r = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=work)
-    if r.returncode != 0 or "rror" in r.stdout:
-        sys.exit(f"fit_report: ngspice failed on {name}:\n{r.stdout[-3000:]}{r.stderr[-2000:]}")
-    return r.stdout
+    """One ngspice run in the scratch folder, set up as the model bench's."""
+    try:
+        return model_bench.ngspice(deck_text, work, name)
+    except model_bench.ModelError as err:
+        sys.exit(f"fit_report: {err}")
 
 
 def operating_point(c, work):

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""IM3 phasors of the auxiliary device's contribution against the main stage's.
-
-Reads the agree bench's two transient files (Maux on, Maux off) and, for each IM3 sideband,
-forms the IM3 phasor referred to its fundamentals' phase (IM3_lo / (A1^2 A2*) and
-IM3_hi / (A2^2 A1*), normalised), so that the two runs compare:
-    main = IM3(off),   aux = IM3(on) - IM3(off)
-    angle = arg(aux / -main)       (0 degrees is perfect anti-phase)
-    best residual = |main| |sin(angle)|   (the least |main + k aux| over real k)
-The trim sets k (the aux's magnitude) only; the angle caps what derivative superposition can
-cancel. Usage: python3 model/im3_phase.py ON.dat OFF.dat [--t0 45e-9 --t1 145e-9]
-"""
+"""IM3 phase of Maux against the main stage"""
 import argparse
 import os
 import sys
@@ -23,7 +13,7 @@ F1, F2 = 2.440e9, 2.450e9
 
 
 def referred_im3(t, v, t0, t1, f1=F1, f2=F2):
-    """(lo, hi) IM3 phasors referred to the fundamentals' phases."""
+    """(lo, hi) IM3 phasors over the phases of A1^2 A2* and A2^2 A1*."""
     a1, a2, lo, hi = meas.tone_amplitude(t, v, [f1, f2, 2 * f1 - f2, 2 * f2 - f1], t0, t1)
     if a1 == 0 or a2 == 0:
         raise meas.MeasError("im3_phase: a fundamental is zero")
@@ -33,7 +23,10 @@ def referred_im3(t, v, t0, t1, f1=F1, f2=F2):
 
 
 def compare(on, off):
-    """angle (degrees) of aux against -main and the best residual in dB below |main|."""
+    """Angle of aux = on - off against -main, |aux/main|, and the best residual in dB.
+
+    The trim scales aux by a real factor only, so the least residual is |main sin(angle)|.
+    """
     main = off
     aux = on - off
     if main == 0 or aux == 0:

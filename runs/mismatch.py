@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Mismatch record of the two-tone IIP3 at tt (`make mismatch`)
-
-A sample that gave no figure is recorded as failed, and the script then exits non-zero.
-"""
+"""Mismatch record of the two-tone IIP3 at tt"""
 import argparse
 import datetime
 import os
@@ -21,6 +18,7 @@ def main():
     ap.add_argument("--extracted", action="store_true",
                     help="simulate the extracted core (default: the schematic core)")
     a = ap.parse_args()
+    # copy the project with an aux-on agree bench
     d = os.path.join(ROOT, "build", "mismatch")
     print(f"mismatch: copying the project to {d}", flush=True)
     copy_project(d, project_files())
@@ -31,6 +29,7 @@ def main():
     text = open(toml).read().replace('post = "python3 benches/post.py agree"',
                                      'post = "python3 benches/post.py agree_on"')
     open(toml, "w").write(text)
+    # run the samples
     cmd = ["signoff", "sim", "signoff/hualna.toml", "agree", "--corner", "tt",
            "--samples", str(a.samples)]
     if not a.extracted:
@@ -39,6 +38,7 @@ def main():
     r = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
     print(r.stdout, r.stderr, flush=True)
 
+    # collect the figures, a failed sample as a row
     runs = os.path.join(d, "build", "signoff", "hualna.sim.agree", "spec", "agree")
     nominal = figures(os.path.join(runs, "tt", "post.log"))
     rows, values = [], []
@@ -50,6 +50,7 @@ def main():
                         f"{f['im3_dbc']:.1f} | {f['floor_dbc']:.0f} | ran |")
         else:
             rows.append(f"| {k} | | | | | failed: no iip3_dbm in its post.log |")
+    # write the record
     date = datetime.date.today().isoformat()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "uncommitted"
@@ -73,6 +74,7 @@ def main():
     with open(os.path.join(ROOT, "runs", "mismatch.md"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))
+    # fail on a sample without a figure
     if len(values) != a.samples:
         sys.exit(f"mismatch: {a.samples - len(values)} samples gave no figure")
 

@@ -1,11 +1,4 @@
-"""A dead bias gives no figure (design review R9).
-
-The stab deck is run by the sign-off tool in a copy of the project to which the deliberate
-test bug tests/cases/dead_bias_stab.patch is applied: EN held low, so the bias is off while
-the two-port runs. An unbiased two-port is passive and would show mu > 1; the deck must find
-the main branch current below half its nominal and give no mu_min. The clean copy is run too,
-and must give one.
-"""
+"""Dead-bias test of the stab deck"""
 import re
 import shutil
 import subprocess
@@ -30,7 +23,7 @@ def _copy(dst):
             pytest.fail(f"build/{sub} is missing: run `make {target}` first")
         shutil.copytree(ROOT / "build" / sub, dst / "build" / sub)
     logic = ROOT / "build" / "logic"
-    # the transistor-level wrapper names the netlist by absolute path; point it at the copy
+    # point the wrapper's absolute netlist path at the copy
     tr = dst / "build" / "logic" / "wake_seq_tr.spice"
     tr.write_text(tr.read_text().replace(str(logic), str(dst / "build" / "logic")))
 
@@ -46,6 +39,7 @@ def test_stab_voids_on_dead_bias(tmp_path, planted):
     dst = tmp_path / "proj"
     dst.mkdir()
     _copy(dst)
+    # hold EN low in the planted copy
     if planted:
         subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=dst, check=True,
                        capture_output=True)
@@ -54,6 +48,7 @@ def test_stab_voids_on_dead_bias(tmp_path, planted):
     assert log.exists(), f"the stab deck left no run.log:\n{out}"
     m = re.search(r"^imain_ma = ([-+0-9.eE]+)", log.read_text(), re.M)
     assert m, f"the deck printed no main branch current:\n{out}"
+    # expect no mu_min on a dead bias, one on a live one
     if planted:
         assert float(m.group(1)) < 0.9, out
         assert "mu_min=" not in out, out

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search of hualna (`make trim`)
-
-The aux-off stage does not depend on the code, so each corner runs it once and the eight codes
-run aux-on only. Each process gets the code whose worse corner has the highest IIP3.
-"""
+"""Trim search of hualna"""
 import argparse
 import concurrent.futures as cf
 import datetime
@@ -129,6 +125,7 @@ def main():
     snapshot = os.path.join(ROOT, "build", "trim", "project")
     print(f"trim: snapshot of the project in {snapshot}", flush=True)
     copy_project(snapshot, project_files())
+    # run the aux-off stage once a corner, since it does not depend on the code
     cases = [(c, None) for c in CORNERS] + [(c, k) for c in CORNERS for k in CODES]
     with cf.ThreadPoolExecutor(a.jobs) as ex:
         results = list(ex.map(lambda ck: run_case(*ck, snapshot, not a.extracted, a.resume),
@@ -145,6 +142,7 @@ def main():
                   if all((c, k) in on for c in corners)]
         if scored:
             picks[proc] = max(scored)[1]
+    # write the record and the codes
     date = datetime.date.today().isoformat()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "uncommitted"

@@ -1,12 +1,5 @@
 #!/bin/sh
-# run.sh -- unit test of the wake sequencer with Icarus Verilog: the RTL,
-# then the synthesised kit-cell netlist, with the same testbench.
-#
-# Usage: tests/logic/run.sh   (from any directory; needs PDK_ROOT and yosys
-#        for the second part, which synthesises with logic/Makefile)
-# Exit status is non-zero on any failure; the last line is
-# "N passed, N failed". A build error, a crash, a missing TB_DONE or no
-# checks at all count as failures: the test never passes silently.
+# Wake sequencer unit test
 
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
@@ -18,6 +11,7 @@ trap 'rm -rf "$work"' EXIT INT TERM
 pass=0
 fail=0
 
+# Check the tools
 if ! command -v iverilog >/dev/null 2>&1 || ! command -v vvp >/dev/null 2>&1; then
     echo "FAIL tools: iverilog/vvp not found"
     echo "0 passed, 1 failed"
@@ -26,8 +20,7 @@ fi
 
 kit=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-# run_tb <label> <iverilog arguments...>: build and run the testbench,
-# count its PASS/FAIL lines (prefixed with the label).
+# Build and run the testbench, counting its PASS and FAIL lines
 run_tb() {
     label=$1
     shift
@@ -60,11 +53,10 @@ run_tb() {
     fi
 }
 
-# 1. The RTL.
+# Run on the RTL
 run_tb rtl -Wall "$root/logic/wake_seq.sv" "$here/tb_wake_seq.sv"
 
-# 2. The synthesised netlist (logic/synth.tcl) with the kit's functional
-#    cell models, flops with a 0.1 ns unit delay.
+# Run on the synthesised cells, with 0.1 ns flop delays in the kit models
 if make -s -f "$root/logic/Makefile" logic-cells >"$work/synth.log" 2>&1 \
         && [ -r "$kit/sky130_fd_sc_hd.v" ]; then
     run_tb gates -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DDUT=wake_seq_cells \

@@ -1,12 +1,4 @@
-// tb_wake_seq -- self-checking unit test of logic/wake_seq.sv (Icarus),
-// also run on the synthesised netlist with the kit's functional cell models.
-//
-// Prints one line per check, "PASS <name>" or "FAIL <name>: <why>", and
-// "TB_DONE" at the end; tests/logic/run.sh counts them.
-//
-// Reference timing (logic/wake_seq.sv): READY rises on the 42nd rising clk
-// edge after run = en & pok rose (2 synchroniser edges + 40 counted edges),
-// and not before; it falls in the same time step as en or pok.
+// Wake sequencer unit test
 
 `timescale 1ns / 1ps
 
@@ -17,12 +9,11 @@ module tb_wake_seq;
     localparam int  GCLK_EDGES  = 42;      // gated edges from run to READY
 
     logic clk = 1'b0;
-    logic en  = 1'bx;   // undefined until the supplies settle (below)
+    logic en  = 1'bx;
     logic pok = 1'bx;
     wire  ready;
 
-    // DUT: the RTL (default) or, with +define+DUT=wake_seq_cells, the
-    // synthesised kit-cell netlist; the probed nets keep their names.
+    // DUT: the RTL, or the synthesised cells with DUT=wake_seq_cells
 `ifndef DUT
 `define DUT wake_seq
 `endif
@@ -30,10 +21,10 @@ module tb_wake_seq;
 
     always #(TCLK / 2.0) clk = ~clk;
 
-    // ---- bookkeeping -----------------------------------------------------
+    // Results
     int n_pass = 0;
     int n_fail = 0;
-    bit cleared_once = 1'b0;   // set by the sequence after the power-up clear
+    bit cleared_once = 1'b0;
 
     task automatic check(input bit ok, input string name, input string why);
         if (ok) begin
@@ -45,15 +36,13 @@ module tb_wake_seq;
         end
     endtask
 
-    // Gated-clock edges and flop-state changes, counted from the last
-    // clear_counts() (hierarchical probes into the DUT).
+    // Count gated-clock edges and flop changes
     int gclk_edges   = 0;
     int flop_changes = 0;
     always @(posedge dut.gclk) gclk_edges++;
     always @(dut.sync1 or dut.sync2 or dut.cnt or dut.ready_q) flop_changes++;
 
-    // Glitch-free gate: every gclk edge must fall in the time step of the
-    // same clk edge (full clk pulses only, no runt or extra pulse).
+    // Count gated-clock edges away from clk edges
     realtime t_clk_rise = -1.0, t_clk_fall = -1.0;
     int      gclk_bad   = 0;
     always @(posedge clk) t_clk_rise = $realtime;
@@ -66,22 +55,19 @@ module tb_wake_seq;
         flop_changes = 0;
     endtask
 
-    // READY must never be X or Z after the power-up clear: sampled on every
-    // READY change and every clk edge from then on.
+    // Count X and Z on READY after the first clear
     int   xz_seen      = 0;
     always @(ready or clk) begin
         if (cleared_once && $isunknown(ready)) xz_seen++;
     end
 
-    // Wait until delay_ns after the next rising clk edge.
+    // Wait until delay_ns after the next rising clk edge
     task automatic after_rise(input real delay_ns);
         @(posedge clk);
         #(delay_ns);
     endtask
 
-    // Raise run (by en or by pok, the other one already high) delay_ns
-    // after a rising clk edge, then check READY edge by edge: low after
-    // rising edges 1..41, high after edge 42, with exactly 42 gated edges.
+    // Raise en or pok, then check READY low to edge 41 and high from edge 42
     task automatic wake_and_check(input string name, input real delay_ns,
                                   input bit by_pok);
         int  k;
@@ -106,7 +92,7 @@ module tb_wake_seq;
               $sformatf("%0d gated edges to READY", gclk_edges));
     endtask
 
-    // After READY: no gated edge and no flop change for n clocks.
+    // Check that nothing toggles after READY
     task automatic hold_ready_check(input string name, input int n);
         clear_counts();
         repeat (n) @(posedge clk);
@@ -118,10 +104,9 @@ module tb_wake_seq;
               $sformatf("%0d flop changes after READY", flop_changes));
     endtask
 
-    // Off state: no gated edge and no flop change for n clocks; all flops
-    // at their cleared value.
+    // Check the off state
     task automatic off_check(input string name, input int n);
-        #2;  // let the asynchronous clear settle
+        #2;
         clear_counts();
         repeat (n) @(posedge clk);
         #1;
@@ -134,8 +119,7 @@ module tb_wake_seq;
               {name, "_flops_cleared"}, "flops not cleared");
     endtask
 
-    // Drop en or pok delay_ns after a rising clk edge; READY must be low
-    // in the same time step (checked after a zero-time settle).
+    // Drop en or pok and check READY 1 ps later
     task automatic drop_check(input string name, input real delay_ns,
                               input bit by_pok);
         after_rise(delay_ns);
@@ -148,12 +132,8 @@ module tb_wake_seq;
     initial begin
         $timeformat(-9, 3, " ns", 10);
 
-        // Power-up: en and pok undefined, then low. The flops start as X in
-        // simulation and must be cleared asynchronously by run falling;
-        // READY must then be 0, not X. (An RTL async clear acts on the
-        // falling edge of run: run held at 0 from time 0 without an edge
-        // would leave the RTL flops X, where the kit flops' level-sensitive
-        // RESET_B clears them. Hence the X-to-0 step here.)
+        // Power up. The RTL flops clear only on a falling edge of run, so en
+        // and pok go from X to 0 rather than starting at 0.
         #1;
         en  = 1'b0;
         pok = 1'b0;
@@ -162,7 +142,7 @@ module tb_wake_seq;
         cleared_once = 1'b1;
         off_check("powerup", 20);
 
-        // POK alone or EN alone must not start the sequencer.
+        // Try POK alone and EN alone
         pok = 1'b1;
         off_check("pok_only", 60);
         pok = 1'b0;
@@ -170,24 +150,23 @@ module tb_wake_seq;
         off_check("en_only", 60);
         en  = 1'b0;
 
-        // Wake by en with pok already high, en rising in the clk-high half.
+        // Wake by en while clk is high
         pok = 1'b1;
         wake_and_check("wake_en_clkhigh", 5.0, 1'b0);
         hold_ready_check("wake_en_clkhigh", 100);
         drop_check("en_fall", 7.0, 1'b0);
         off_check("after_en_fall", 100);
 
-        // Restart by en, en rising in the clk-low half.
+        // Restart by en while clk is low
         wake_and_check("restart_en_clklow", 21.0, 1'b0);
         hold_ready_check("restart_en_clklow", 50);
 
-        // POK drop-out while READY, then recovery by pok (en stays high).
+        // Drop and restore pok
         drop_check("pok_fall", 20.0, 1'b1);
         off_check("after_pok_fall", 50);
         wake_and_check("restart_pok", 3.0, 1'b1);
 
-        // Abort in mid-count (en low at count ~20) and restart: the count
-        // must start from zero again, not continue.
+        // Abort mid-count and restart from zero
         after_rise(4.0);
         en = 1'b0;
         off_check("abort_idle", 10);
@@ -201,8 +180,7 @@ module tb_wake_seq;
         off_check("after_abort", 10);
         wake_and_check("restart_after_abort", 13.0, 1'b0);
 
-        // A short en glitch (2 ns, inside a clock half) must leave the
-        // sequencer cleared and READY low.
+        // Pulse en for 2 ns while clk is high
         drop_check("pre_glitch", 6.0, 1'b0);
         off_check("pre_glitch", 5);
         after_rise(3.0);
@@ -210,7 +188,7 @@ module tb_wake_seq;
         #2;
         en = 1'b0;
         off_check("after_glitch", 20);
-        // Same glitch in the clk-low half (gate latch transparent).
+        // Pulse en for 2 ns while clk is low
         after_rise(20.0);
         en = 1'b1;
         #2;
@@ -228,7 +206,7 @@ module tb_wake_seq;
         $finish;
     end
 
-    // Watchdog: a hang is a failure.
+    // Stop a hung run
     initial begin
         #200_000;
         $display("FAIL watchdog: testbench did not finish");

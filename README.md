@@ -44,12 +44,14 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 | cells/hualna.spice | top level, wiring only |
 | layout/ | Magic Tcl script that draws lna_core, its extraction, the layout plot |
 | logic/wake_seq.sv | wake sequencer |
+| logic/tb/, logic/seq_sim.tcl | the sequencer's self-checking testbench, reference model and reset test |
+| logic/flow/, logic/seq_flow.tcl, logic/flow.mk | the sequencer through the stock OpenROAD flow, and its routed netlist |
 | benches/ | ngspice decks, the bench fixture, measurement code (meas.py, post.py) |
-| model/ | fitter and fit report (the Verilog-A model comes next) |
+| model/ | the Verilog-A model (hualna.va), its network, its fit run and its bench; the fit report |
 | trim/ | recorded trim codes and their generator (`make trim`) |
 | runs/ | records of long runs and their generators |
 | signoff/ | sign-off configurations, the locked limits (copied unchanged), the pending list |
-| doc/ | design notes, review table, fit report, plots |
+| doc/ | datasheet, design notes, review table, fit report, plots |
 
 ## Results
 
@@ -61,13 +63,18 @@ cancellation itself. The stretch row asks 8 dB; the attempts are in doc/design-n
 run's numerical floor, from a linear network on the same time steps, is -140 dBc against an
 IM3 of -60 dBc.
 
-Records of longer runs, all on transistors (schematic core): the trim search at every corner
-(runs/trim.md, 2026-12-22) records codes 1 (tt), 7 (ss) and 0 (ff), with which the worst corner
-gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples at tt (runs/mismatch.md) the
-worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has a sigma of 2.47 mV
-(auxbias, 24 samples in the run named below). Every block's shortest bench holds its rows at six crossings of devices, passives
-and supply (runs/crossings.md). Until the Verilog-A model exists, these records stand in for
-the model's IIP3 rows, which stay on signoff/pending.
+The Verilog-A model (model/hualna.va: a polynomial drain current per device inside the
+macro's own linear network, fitted from DC sweeps of the devices in the whole macro at each
+corner and mismatch sample) gives -0.54 dBm at tt, 0.61 dB below the transistors in the same
+agree run (`signoff sim signoff/hualna.toml agree --corner tt`, 2026-12-22), and -2.13 dBm at
+its worst corner (ff_cold); over 24 mismatch samples its worst is -2.09 dBm (`signoff sim
+signoff/hualna.toml model`, 2026-12-22). Its improvement is 2.7 dB at tt, against the transistors' 4.8 dB (design notes
+items 47 to 52). Records of longer runs, all on transistors (schematic core): the trim search
+at every corner (runs/trim.md, 2026-12-22) records codes 1 (tt), 7 (ss) and 0 (ff), with which
+the worst corner gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples at tt
+(runs/mismatch.md) the worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has
+a sigma of 2.47 mV (auxbias, 24 samples in the run named below). Every block's shortest bench
+holds its rows at six crossings of devices, passives and supply (runs/crossings.md).
 
 A clean-clone `.ci/run` took 17, 28, 31 and 34 minutes on 8 cores of the development machine in
 four runs of the same work (2026-12-22), whose speed varied about twofold between them, so the
@@ -78,11 +85,16 @@ The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, L
 row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
 extraction with each instance's fingers merged back into one device, which halves the cost of
 the transients; at tt this changes nothing, at ss and ff the main current by up to 5%
-(design note 37). The other blocks are simulated as their schematics. The sequencer's sign-off
-bench and flow, the model and the datasheet are the next work.
+(design note 37). The other blocks are simulated as their schematics. The sequencer passes its
+self-checking testbench and reset test on the RTL and the synthesised gates, and the stock
+OpenROAD flow routes it with no violation and positive slack at the slow and fast corners; the
+transistor-level benches simulate its routed netlist. The datasheet is doc/datasheet.md.
 
 ![gain and S11 over the band at the five corners](doc/gain_s11.png)
 ![wake-up at tt: the output tone's amplitude in 10-cycle windows, and READY](doc/wake_tt.png)
+![two-tone output spectrum at tt](doc/two_tone_tt.png)
+![IIP3 against trim code at each corner](doc/iip3_trim.png)
+![the model's IIP3 and gain against input power at tt](doc/model_tt.png)
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 <!-- results -->
@@ -120,13 +132,14 @@ From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 01:47 UTC, 
 ## How to build and check
 
 The project needs `signoff`, the sign-off tool of this workplace, and the tools it drives:
-ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and
-the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only
+ngspice 45, OpenVAF, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow
+in `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for `make plots` only), and the
+SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`.
 
-- `make` builds everything from source (the sequencer's netlists, the drawn core and its
-  extraction) and runs the sign-off on both configurations, signoff/lna_core.toml (the drawn
+- `make` builds everything from source (the sequencer's netlists, its routed netlist from the
+  stock flow, the drawn core and its extraction) and runs the sign-off on both configurations, signoff/lna_core.toml (the drawn
   core: DRC, LVS, extraction, its own row) and signoff/hualna.toml (every row of the macro).
 - `make check` is what CI runs (`.ci/run` calls it): the build, the unit tests
   (`python3 -m pytest -q tests`, `tests/logic/run.sh`), the whole sign-off, and the pending list.
@@ -134,8 +147,9 @@ the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last lin
 Records of runs too long for CI: `make trim` (the trim search, runs/trim.md and
 trim/codes.spice), `make mismatch` (the two-tone over 24 mismatch samples, runs/mismatch.md),
 `make crossings` (each block's shortest bench at the crossings of the ranges,
-runs/crossings.md), `make fit` (doc/fit-report.md), `make record` (runs/signoff.md and the
-results above, from the last sign-off run), `make plots`.
+runs/crossings.md), `make fit` (doc/fit-report.md), `make record` (runs/signoff.md, the
+results above and the datasheet's tables, from the last sign-off run), `make plots` (the
+datasheet's curves from the same run).
 
 ## Languages
 
@@ -145,8 +159,14 @@ results above, from the last sign-off run), `make plots`.
 | sequencer | SystemVerilog | synthesised by Yosys to the kit's cells |
 | layout, extraction | Tcl | Magic is driven by Tcl; the layout script draws from the kit's Tcl generators |
 | benches | ngspice decks | plain decks that signoff runs at every corner |
-| measurement, plots | Python with numpy | tone integration and least-squares fits need numpy, which Tcl lacks |
+| measurement, plots | Python with numpy (matplotlib for plots) | tone integration and least-squares fits need numpy, which Tcl lacks |
 | trim search, mismatch and sign-off records | Python | they reuse the measurement code's readers and figures |
 | layout plot | Python | KLayout, which renders it, is scripted in Python or Ruby |
 | crossings record | Tcl | a table writer needs no numerical library, so the project's preferred language |
-| logic synthesis script | Tcl | Yosys reads Tcl |
+| logic synthesis script, routed-netlist converter | Tcl | Yosys reads Tcl |
+| logic testbench and reference model | SystemVerilog | Icarus runs them on the RTL and the gates |
+| logic bench and flow scripts (seq_sim, seq_flow) | Tcl | they drive Icarus, Yosys and OpenROAD, which the project drives in Tcl |
+| stock flow settings | Make fragment and SDC | the stock flow reads a config.mk and Tcl constraints |
+| model | Verilog-A (OpenVAF) and SPICE | OpenVAF compiles Verilog-A for ngspice; the network is SPICE like the circuits |
+| model fit and bench | Python with numpy | least-squares fits and tone integration |
+| unit tests | Python with pytest | `make test` collects them; they reuse the measurement code |

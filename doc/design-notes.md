@@ -305,3 +305,138 @@ another command is given.
     1 dB of final at 1.39 V at ff_hot (1.37 V on the first landing's schematic), so POK, which
     rises at 1.44 V there, leads it by 50 mV and READY by 2717 ns (ramp, `make check`,
     2026-12-22, runs/signoff.md); item 27's 70 mV is the schematic's figure.
+
+## The Verilog-A model
+
+47. **How the model is built.** model/hualna.va is one polynomial drain current,
+    i = I0 + K1 v + K2 v^2 + K3 v^3 + gds (vds - vds0) + gmb (vbs - vbs0), v the gate voltage
+    about its bias. Mmain and Maux each get one with their own fitted coefficients, and Mcas one
+    with K2 = K3 = 0. The model network (model/network.spice) is the macro's own: Cin, Rin, Lg,
+    Cgsx, Rbm, Caux, Rba, Ls, Ld and the load resistor at the values the kit gives them at the
+    corner and sample, the coils from cells/hualna.spice, every capacitor of the extracted core,
+    and each device's intrinsic and overlap capacitances and junctions from the operating point.
+    The bias cells are their settled outputs. The fit run (model/fit.spice) runs in one ngspice
+    deck with the whole macro, so every device keeps its mismatch draw: the operating point, an
+    AC run that gives each gate's drive per volt of source EMF, then clamps on G, GA, X and
+    RFOUT (1 mohm to sources at the operating point) and DC sweeps of G and of GA. Mmain's
+    current is read from Ls's loss resistor, Maux's from the clamp on X. The two-tone fit spans
+    the peak swing of two -30 dBm tones at each device's own gate (Vgs for Mmain, V(GA) behind
+    the Caux divider for Maux; 64 and 54 mV at tt), and the P1dB fit four times that.
+48. **A DC sweep of the whole macro takes over 60 Newton iterations a point** (a 21-point sweep
+    of an idle source took 1622 iterations; a lone transistor takes 4 a point). Each point
+    fails itl2 and falls back to stepping. The fit's sweeps therefore use 33 points each
+    (two-tone and wide window for each device), 22 s of CPU at tt. A slow transient ramp was
+    tried instead: with reltol 1e-7 its step control took 4473 points, with trtol = 1000 it
+    took 1269 in 8 s, but K3_main moved by 3 to 5% with the step (-36.6 to -38.7 mA/V^3 against
+    -40.3 from DC points), so the DC points stayed.
+49. **Agreement.** At tt on the extracted core the model gives -0.54 dBm against the transistors'
+    +0.07 dBm, delta_db -0.61 dB (`signoff sim signoff/hualna.toml agree --corner tt`,
+    2026-12-22). The model's gain is 17.29 dB against the transistors' 17.08 dB small-signal
+    gain in the same run. With Maux off the model gives -3.24 dBm against the transistors'
+    -4.72 dBm, so its improvement is 2.7 dB against 4.8 dB. With K2 set to zero in both devices
+    the model's IIP3 at tt falls to -2.08 dBm: second-order products remixing through Ls and the
+    gate network are worth 1.5 dB here, which is why the polynomial sits inside the network
+    (review R8).
+50. **The model over the corners and mismatch** (`signoff sim signoff/hualna.toml model`,
+    2026-12-22): IIP3 -0.54 (tt), -1.10 (ss_cold), +1.67 (ss_hot), -2.13 (ff_cold) and +0.28 dBm
+    (ff_hot) with the recorded codes; improvement 0.8 to 3.5 dB, above zero at every corner
+    (review R7). Over the 24 fixed-seed samples at tt the worst is -2.09 dBm (sample 17), the
+    sigma 0.62 dB. The transistor record (runs/mismatch.md, schematic core, the same seeds) has
+    its worst at the same sample 17 (-0.60 dBm) and a sigma of 0.31 dB; sample by sample the
+    two correlate at 0.50. They agree on which dies are worst, and the model spreads about twice
+    as wide: its IM3 follows K3_main, whose fit moves from -69 to -11 mA/V^3 over the samples
+    because Mmain sits near its gm3 zero, while the transistors' IM3 also holds terms that
+    mismatch leaves alone (K2 remixing, the gate capacitance's own nonlinearity). Both stay over
+    2.9 dB above the -5 dBm row.
+51. **P1dB is a bound.** The model's gain at 2.44 GHz does not compress within its wide fit: at
+    the fit's edge (about -12 dBm a tone) it has risen by 0.3 to 0.8 dB, and at tt it would
+    expand by 1 dB near -9.8 dBm. Past the fit a cubic is not valid (the sweep there ran away
+    with a time step too small), so the sweep stops at the edge and p1db_dbm prints that edge as
+    a lower bound, with p1db_bound = 1 (-12.5 dBm worst, ss_hot). signoff/pending says so.
+52. **The planted model fault.** tests/faults/aux_bias_net.patch returns Rba to VB_MAIN, as a
+    copied Rbm line would. Maux then runs in strong inversion, its K3 is compressive, and the
+    model's IIP3 at tt falls to -8.90 dBm (improvement -5.4 dB), so the iip3 row fails. The
+    planned fault (the offset string reversed so that VB_AUX = VREP + offset) cannot be made by
+    a wiring slip here: the string carries a current sink's current, so swapping its ends, or
+    the VREP and VB_AUX pins of bias_aux, still leaves VB_AUX below VREP; a TRIM-bit reversal
+    moves IIP3 by under 0.5 dB (runs/trim.md).
+
+## The wake sequencer's sign-off
+
+53. **seq_sim** (logic/seq_sim.tcl) synthesises the RTL into its run folder, then runs a
+    self-checking testbench against a cycle model (logic/tb/wake_seq_ref.sv) on the RTL and on
+    the gates with the kit's functional models: 4000 fixed-seed random changes of EN and POK
+    plus directed cases at every phase of CLK, drops at counts 20 to 23, 40 to 45 and 50, after
+    READY, and pulses of 0.5 ns to a period. READY is compared 0.5 ns after every change and in
+    the same time step as every EN or POK change, after the gates settle. The second check is
+    what catches READY without its `& run` term on the RTL (672 failures), which the older unit
+    test missed. The reset test starts the flops unknown with EN at 0, at X, and X with CLK low
+    and at an edge. The shortest pulse (0.5 ns) is above the flops' minimum RESET_B width at tt
+    and ss, -40 C, 1.60 V (0.18 and 0.42 ns); at 1.40 V it is 0.77 ns, and nothing filters
+    shorter glitches.
+54. **The RTL cannot clear from a time-zero low.** Its flops clear on the falling edge of run,
+    so with EN low from time zero they never clear and a later wake gives X on READY (93
+    unknowns). The gates clear on the level and pass the same case. The RTL case runs as a
+    listed miss (rtl_power_up_unknowns, signoff/pending). The case with EN driven to 0 at time
+    zero passes on the RTL only because Icarus orders time-zero events favourably.
+55. **seq_flow** runs the stock flow (sky130hd, logic/flow/) with CORNERS = slow fast:
+    ss_n40C_1v60 left less setup slack than ss_100C_1v60 (18.38 against 18.57 ns), and
+    ff_n40C_1v95 less hold slack than ff_100C_1v95 (0.154 against 0.169 ns). The kit has no
+    fast library above 1.95 V, 30 mV short of 1.98 V. EN and POK are asynchronous: they get a
+    31.25 ns max delay and no hold check, so run reaches the synchroniser, the flop clears and
+    the clock gate within the cycle the count assumes. After detailed routing: 0 violations,
+    setup slack 18.42 ns (slow, ready_q to READY), hold slack 0.154 ns (fast, sync1 to sync2).
+    The flow's routed netlist (52 cells; 277 fill and tap cells without devices dropped) is
+    what the transistor-level benches simulate: against the synthesised cells at tt READY
+    comes 0.2 ns later, the EN-low leakage is 0.71 nA against 0.43 nA, and the counting current
+    10.6 uA against 5.9 uA, from three clock buffers and delay buffers on en, pok and ready.
+56. **Sequencer timing, as the RTL's comments used to state it.** READY rises on the 42nd rising
+    CLK edge after run (EN and POK) rises: edge 1 sets the synchroniser's first flop, edge 2 its
+    second, edges 3 to 42 count 1 to 40. Edge 1 is the first edge that finds the clock gate's
+    latch open, so READY comes 1281 to 1313 ns after EN at 32 MHz, plus clock-to-Q. After READY
+    the gated clock stops and the counter holds at 40. If run moves at a rising edge, the
+    latch may resolve late, which only shortens the first gated pulse; the synchroniser absorbs
+    it. Synthesis defines WAKE_SEQ_KIT_ICG and instantiates the kit's dlclkp_1; simulation uses
+    a latch and an AND. In the d_cosim checks the bridges have 10 ps input delay, d_cosim 0.6 ns
+    of logic delay and 100 ps output edges.
+
+## Circuit details moved out of the netlists
+
+57. **bias_beta's core and outputs.** M1 (a 1x diode) and M2 (8x, with R in its source) run in
+    weak inversion and close through a 1:1 PMOS mirror, so the core current is PTAT, 10 uA at
+    tt, and gm(M1) = ln(8)/R (constant-gm, M1 at about 20 /V of gm/Id). R is 7.66 kohm, 20
+    units of 2.85 x 2.11 um res_high_po; bias_aux's offset uses the same unit, which is why it
+    tracks. The output copies use L = 0.35 um, 2 um fingers and a source resistor of
+    15 kohm/ratio (0.15 V at tt); all but CASG's have a wide-swing cascode with gate VCP
+    (VCP = VDD - I RCP - Vsg(PCP), RCP dropping 0.32 V, the mirrors' Vsd about 0.25 V at tt;
+    PCP at L = 0.18 um keeps VCP >= 0.15 V at ss, -20 C, 90% of 1.62 V). P1C holds P1's Vsd near
+    0.25 V over VDD. IMAIN feeds the 0.84 V mirror diode through 3.125 kohm and stays within
+    2.5% from 90 to 100% of VDD; IREP (300 ohm) has 0.87 V of headroom at ss, -20 C, 1.62 V
+    against about 0.5 V needed. CASG's copy (5 kohm, not cascoded: CASG sits 0.25 to 0.7 V below
+    VDD) feeds MC1, 30 uA in 1.26 um with its source where the cascode's is, so CASG follows the
+    cascode's threshold; V(cm) = 30 uA x RC is PTAT, and the stack's 15 to 19 kohm gives 29 to
+    40 ns on 2 pF. The two notes of item 16 and the netlist on RS1's mismatch differed (1.3%
+    in the netlist's comment against 2.3 to 2.6% of IMAIN sigma in item 16); item 16 is the
+    measured figure.
+58. **bias_beta's start-up and POK.** SPU is on only with EN high; SSN, a copy of M1, beats it by
+    2x at every corner once the core carries 15 to 45% of nominal and then holds SU within
+    25 mV of VSS. SIN injects into VGN while SU is high and turns off once SU falls below
+    VGN + Vth; SVP sinks 6 to 18 uA from VGP, whose 2 pF would take about 200 ns to fall on M2's
+    current alone. SCL holds SU low with EN low, and SIC pulls VCP to VSS while SU is high. POK
+    needs EN high, the start-up released, the core current above 0.82 to 0.86 of nominal (M3
+    against PK, 13 kohm source resistor, about 11% margin against 2% of mismatch), and the
+    supply detector. The detector's sense branch carries (VDD - Vsg)/RD, and Y rises when
+    VDD > Vsg + I(SR) RD: I(SR) RD is 0.25 to 0.37 V and PTAT, which offsets Vsg's fall of 1.03
+    to 1.17 V with temperature (a stack of thresholds would have moved 0.2 V over the corners,
+    and a one-device replica would have fired with no margin on the soft edge of the gain).
+    SDP and SCP are 8/4 um (a 2/0.35 pair gave 18% current sigma); RD is 8 x 58 um of 0.35 um
+    res_high_po. Y snaps through POKB, with no chatter on a 1 ms ramp with 10 mV of ripple.
+    POK feeds back only into the detector's reference, never into the bias.
+59. **bias_aux.** IOFF (10 uA) is mirrored 1:1 (MD, 2.5 uA/um, about 0.76 V at tt) into a sink
+    that draws from a 14-unit string at tap tK through a three-level tree of 2/0.15 switches
+    (TRIM2 the MSB). No current flows below the tap, so each code is exactly one unit and the
+    trim is monotonic at every corner; t7 is VB_AUX itself. The offset, I R (7 + code) / 20 of
+    the core, is PTAT: 26.6 mV at code 0 to 53.2 mV at code 7 at tt. The switches settle like a
+    cascode, so SK stays at or above 0.45 V at ss, -20 C, 90% of 1.62 V and the sink stays
+    saturated. VB_AUX's source resistance is about 5.4 kohm. With EN low the sink is off, which
+    also guards against IOFF's leakage at ff 85 C, and VB_AUX = VREP.
