@@ -112,3 +112,7 @@ foreach check {setup hold} {
 puts "violations = [expr {$drc + $antenna}]"
 puts "setup_ns = [dict get $result setup]"
 puts "hold_ns = [dict get $result hold]"
+
+# Print the CPU seconds, children included, for the run record
+source [file join $root logic cpu.tcl]
+puts [format "cpu_s = %.1f" [cpu_seconds]]

@@ -147,10 +147,5 @@ puts "rtl_power_up_failures = $missed_failures"
 puts "rtl_power_up_unknowns = $missed_unknowns"
 
 # Print the CPU seconds, children included, for the run record
-set channel [open /proc/self/stat]
-set stat [read $channel]
-close $channel
-set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]] " "]
-lassign [lrange $fields 11 14] utime stime child_utime child_stime
-set ticks [exec getconf CLK_TCK]
-puts [format "cpu_s = %.1f" [expr {double($utime + $stime + $child_utime + $child_stime) / $ticks}]]
+source [file join $root logic cpu.tcl]
+puts [format "cpu_s = %.1f" [cpu_seconds]]
