@@ -304,7 +304,9 @@ another command is given.
 46. **The ramp's margin at ff_hot is now 50 mV.** On the extracted core the gain comes within
     1 dB of final at 1.39 V at ff_hot (1.37 V on the first landing's schematic), so POK, which
     rises at 1.44 V there, leads it by 50 mV and READY by 2717 ns (ramp, `make check`,
-    2026-12-22, runs/signoff.md); item 27's 70 mV is the schematic's figure.
+    2026-12-22, commit e7fd981); item 27's 70 mV is the schematic's figure. With the routed
+    sequencer netlist (item 55) READY comes 1.1 us later on the ramp at ff_hot, so the lag is
+    3811 ns (`make check` in a clean clone, 2026-12-22, commit 7431c91, runs/signoff.md).
 
 ## The Verilog-A model
 
@@ -321,7 +323,9 @@ another command is given.
     RFOUT (1 mohm to sources at the operating point) and DC sweeps of G and of GA. Mmain's
     current is read from Ls's loss resistor, Maux's from the clamp on X. The two-tone fit spans
     the peak swing of two -30 dBm tones at each device's own gate (Vgs for Mmain, V(GA) behind
-    the Caux divider for Maux; 64 and 54 mV at tt), and the P1dB fit four times that.
+    the Caux divider for Maux; 64 and 54 mV at tt), and the P1dB fit four times that. The agree
+    bench runs the same fit deck after its two-tones, and its post script runs the model; the
+    model's runs (about 5 s) are not in agree's cpu_s, which ngspice prints.
 48. **A DC sweep of the whole macro takes over 60 Newton iterations a point** (a 21-point sweep
     of an idle source took 1622 iterations; a lone transistor takes 4 a point). Each point
     fails itl2 and falls back to stepping. The fit's sweeps therefore use 33 points each
