@@ -79,7 +79,8 @@ holds its rows at six crossings of devices, passives and supply (runs/crossings.
 A clean-clone `.ci/run` with an empty HOME took 46.5 minutes on 8 cores of the development
 machine at commit 7431c91 (2026-12-22), with SIGNOFF PASS on both configurations; its 16386 CPU
 seconds of simulation need at least 34 minutes on 8 cores and 137 on 2 at this machine's speed,
-and the wake bench is 46% of them (runs/signoff.md). Before the model, the logic bench and the
+and the wake bench is 46% of them (runs/signoff.md). A second run, at commit e4d0a49, took 32
+minutes (10891 CPU seconds), also with SIGNOFF PASS on both. Before the model, the logic bench and the
 flow were added, four runs took 17 to 34 minutes, as the machine's speed varied about
 twofold. The 30-minute aim is missed (signoff/pending, ci_time).
 
