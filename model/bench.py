@@ -79,9 +79,15 @@ def printed(path):
     except OSError as err:
         raise ModelError(f"{path}: cannot read: {err.strerror}") from None
     for line in lines:
+        if not line.strip():
+            continue
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
+        if not match:
+            raise ModelError(f"{path}: unparsed line '{line.strip()}'")
+        try:
             values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}: '{match.group(2)}' is not a number") from None
     return values
 
 
@@ -158,7 +164,6 @@ def half_span(v, v0):
 def fit_devices(folder, op):
     """Cubic fits of Mmain and Maux over the two-tone swing (model/fit.spice) and over four
     times that, for P1dB."""
-    r_ls = 2 * math.pi * 2.44e9 * coil("XLS") / 10
     vgs0 = op["vg0"] - op["vs0"]
     vga0 = op["vga0"] - op["vss0"]
     fits = {}
@@ -166,7 +171,7 @@ def fit_devices(folder, op):
     for tag, suffix in (("tone", ""), ("wide", "_wide")):
         g, s, m, vss = sweep(folder, f"fit_main{suffix}.dat",
                              "v(xdut.g)", "v(xdut.s)", "v(xdut.xls.m)", "v(vssm)")
-        vgs, i_main = g - s, (m - vss) / r_ls
+        vgs, i_main = g - s, (m - vss) / op["r_ls"]
         if i_main0 is None:
             i_main0 = float(np.interp(vgs0, vgs, i_main))
         ga, vss, i_cx = sweep(folder, f"fit_aux{suffix}.dat", "v(xdut.ga)", "v(vssm)", "i(vcx)")
@@ -197,7 +202,7 @@ def core_model(netlist, op, over):
         "aux_gs": n_aux * (-op["ia_cgs"] - op["ia_cgb"] + over["aux"]["cgso"] * w_aux),
         "aux_gd": n_aux * (-op["ia_cgd"] + over["aux"]["cgdo"] * w_aux),
         "aux_db": n_aux * op["ia_cbd"],
-        "cas_gs": -op["ic_cgs"] - op["ic_cgb"] + over["cas"]["cgso"] * w_cas,
+        "cas_gs": -op["ic_cgs"] + over["cas"]["cgso"] * w_cas,
         "cas_gd": -op["ic_cgd"] + over["cas"]["cgdo"] * w_cas,
         "cas_sb": op["ic_cbs"],
         "cas_db": op["ic_cbd"],
@@ -374,7 +379,7 @@ def compile_model(folder):
 def operating_point(folder, netlist):
     op = printed(os.path.join(folder, "fit_op.txt"))
     need = ("vg0", "vs0", "vga0", "vx0", "vo0", "vss0", "vdd0", "vbm0", "vba0", "vcasg0",
-            "ic_id", "c_in", "r_l4")
+            "ic_id", "c_in", "r_l4", "r_ls")
     missing = [k for k in need if k not in op]
     if missing:
         raise ModelError(f"fit_op.txt lacks {', '.join(missing)}")
@@ -420,15 +425,14 @@ def model_figures(folder, netlist, p1db=True):
                 handle.write(f"{pin:g} {r['iip3_dbm']:.6g} {r['im3_dbc']:.6g}\n")
 
         # The polynomial holds only over its fit, so the sweep ends at the fit's edge. With
-        # no 1 dB compression below it, P1dB lies above, and the edge is printed as a bound.
+        # no 1 dB compression below it, no p1db_dbm is printed; the gain's change at the
+        # edge is.
         top = PIN + meas.db20(fits["wide"]["w_main"] / tone["w_main"]) + meas.db20(2.0)
         (point, sign), change = compression(folder, osdi, op, fits["wide"], core, top)
         if point is not None and sign < 0:
-            rows += [("p1db_dbm", point), ("p1db_bound", 0.0)]
-        else:
-            rows += [("p1db_dbm", top), ("p1db_bound", 1.0)]
-            if point is not None:
-                rows.append(("expansion_1db_dbm", point))
+            rows.append(("p1db_dbm", point))
+        elif point is not None:
+            rows.append(("expansion_1db_dbm", point))
         rows += [("p1db_fit_dbm", top), ("gain_change_db", change)]
     return rows
 

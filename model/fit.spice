@@ -60,11 +60,12 @@ let r_l1 = @r.xdut.xnet.xrl1.rhead[resistance] + @r.xdut.xnet.xrl1.rbody[resista
 let r_l2 = @r.xdut.xnet.xrl2.rhead[resistance] + @r.xdut.xnet.xrl2.rbody[resistance]
 let r_l3 = @r.xdut.xnet.xrl3.rhead[resistance] + @r.xdut.xnet.xrl3.rbody[resistance]
 let r_l4 = @r.xdut.xnet.xrl4.rhead[resistance] + @r.xdut.xnet.xrl4.rbody[resistance]
+let r_ls = @r.xdut.xls.r1[resistance]
 print vg0 vs0 vga0 vx0 vo0 vss0 vdd0 vbm0 vba0 vcasg0 > fit_op.txt
 print im_cgs im_cgd im_cgb im_cbd im_cbs im_gds im_gmb >> fit_op.txt
 print ia_cgs ia_cgd ia_cgb ia_cbd ia_gds >> fit_op.txt
 print ic_id ic_gm ic_gmb ic_gds ic_cgs ic_cgd ic_cgb ic_cbd ic_cbs >> fit_op.txt
-print c_in c_gsx c_aux r_in r_bm r_ba r_l1 r_l2 r_l3 r_l4 >> fit_op.txt
+print c_in c_gsx c_aux r_in r_bm r_ba r_l1 r_l2 r_l3 r_l4 r_ls >> fit_op.txt
 showmod m.xdut.xcore.xmm1.msky130_fd_pr__nfet_01v8 : cgso cgdo > fit_overlap_main.txt
 showmod m.xdut.xcore.xma1.msky130_fd_pr__nfet_01v8 : cgso cgdo > fit_overlap_aux.txt
 showmod m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8 : cgso cgdo > fit_overlap_cas.txt

@@ -111,6 +111,9 @@ def test_core_model_devices_and_wiring():
     assert float(c_gs.split()[3]) == pytest.approx(2 * (2e-15 + 2.5e-10 * 4e-6))
     c_aux = [ln for ln in lines if ln.startswith("Caux_gs ")][0]
     assert float(c_aux.split()[3]) == pytest.approx(3 * (1e-15 + 2e-15 + 1e-15))
+    # Mcas's gate-bulk charge joins CASG to VSS, both held, so X sees only its Cgs
+    c_cas = [ln for ln in lines if ln.startswith("Ccas_gs ")][0]
+    assert float(c_cas.split()[3]) == pytest.approx(50e-15 + 2.5e-10 * 96e-6)
     assert "C1 G X 1.5f" in lines and "C2 ENB VSS 0.3f" in lines
     # ENB lost its switch, so it gets a DC path
     assert any(ln.startswith("Rdc") and " ENB VSS " in ln for ln in lines)
@@ -140,9 +143,15 @@ def test_core_cell_missing(tmp_path):
 
 def test_printed_and_missing_operating_point(tmp_path):
     print("model: the fit run's printed values, and a garbled file")
-    (tmp_path / "fit_op.txt").write_text("vg0 = 8.4e-01\nvs0 = 1.6e-03\ngarbage line\n")
+    (tmp_path / "fit_op.txt").write_text("vg0 = 8.4e-01\n\nvs0 = 1.6e-03\n")
     values = bench.printed(str(tmp_path / "fit_op.txt"))
     assert values == {"vg0": 0.84, "vs0": 1.6e-3}
+    (tmp_path / "bad.txt").write_text("vg0 = 8.4e-01\ngarbage line\n")
+    with pytest.raises(bench.ModelError, match="unparsed line"):
+        bench.printed(str(tmp_path / "bad.txt"))
+    (tmp_path / "bad.txt").write_text("vg0 = nonsense\n")
+    with pytest.raises(bench.ModelError, match="not a number"):
+        bench.printed(str(tmp_path / "bad.txt"))
     with pytest.raises(bench.ModelError, match="lacks"):
         bench.operating_point(str(tmp_path), str(CASES / "lna_core_small.spice"))
     with pytest.raises(bench.ModelError, match="cannot read"):
