@@ -23,7 +23,7 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - high
      - CASG is a bias_beta current (30 uA at tt) into a cascode replica, decoupled by 2 pF, so
        it stops with every bias current; the switch only discharges it
-     - supply.off_ua at 85 C and wake.settle_ns at every corner (runs/signoff.md). off_ua 0.21 to 0.31 uA at 85 C over the five processes with the routed sequencer (limit 2 uA); settle_ns 459 ns at worst, ss_cold (limit 1000 ns) (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md). Met
+     - supply.off_ua at 85 C and wake.settle_ns at every corner (runs/signoff.md). off_ua 0.21 to 0.31 uA at 85 C over the five processes with the routed sequencer (limit 2 uA); settle_ns 459 ns at worst, ss_cold (limit 1000 ns) (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Met
    * - R2
      - A free-running 32 MHz clock draws about 7 uA with EN low and puts harmonics at 2.400,
        2.432 and 2.464 GHz
@@ -52,19 +52,19 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
        unit is its own instance, so each keeps its own mismatch draw
      - auxbias (project row aux_bias_mismatch, 24 samples at tt) and `make mismatch`
        (runs/mismatch.md, 24 samples of the transistor two-tone); model.iip3_dbm over 24
-       samples (row iip3_mismatch). Aux-bias error mean -0.24 mV, sigma 2.47 mV, mean +- 3 sigma -7.7 to +7.2 mV against +-35.9 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`, 2026-12-22; design note 44); two-tone over 24 samples: worst -0.60 dBm, sigma 0.31 dB (runs/mismatch.md); the model over the same 24 seeds: worst -2.09 dBm, sigma 0.62 dB (`signoff sim signoff/hualna.toml model`, 2026-12-22; design note 50). Met. The sigma is above the plan's 2 mV target
+       samples (row iip3_mismatch). Aux-bias error mean -0.24 mV, sigma 2.47 mV, mean +- 3 sigma -7.7 to +7.2 mV against +-35.9 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`, 2026-12-22; design note 44); two-tone over 24 samples: worst -0.60 dBm, sigma 0.31 dB (runs/mismatch.md); the model over the same 24 seeds: worst -2.05 dBm, sigma 0.62 dB (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md); design note 50). Met. The sigma is above the plan's 2 mV target
    * - R6
      - A Q = 10 tank load gives about 50 dB of gain, and the two-tone output clips
      - high
      - 90 ohm across Ld: 15 to 17 dB over the band and corners
      - ac.gain_db at every corner (runs/signoff.md); the agree bench's fundamental at RFOUT.
-       Gain 15.70 to 16.87 dB over the band and the corners on the extracted core; agree's fundamental at RFOUT -24.5 dBV (59 mV peak) a tone at tt (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md). Met
+       Gain 15.70 to 16.87 dB over the band and the corners on the extracted core; agree's fundamental at RFOUT -24.5 dBV (59 mV peak) a tone at tt (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Met
    * - R7
      - Mmain near its own K3 null leaves the aux nothing to cancel
      - medium
      - None needed: the aux-off stage's IM3 is as strong at the cold corners as at tt (-50.5 and -50.9 against -50.2 dBc), and ff_cold cancels best of the five corners (6.2 dB). The limit at ss_cold is the offset's temperature law (design note 42)
      - doc/fit-report.md (`make fit`) and the cancellation at every corner in runs/trim.md.
-       Fitted K3_main -14.7 and -11.9 mA/V^3 at ss_cold and ff_cold against -35.4 at tt, yet improvement > 0 at every corner and code (2.9 to 6.2 dB, schematic core); model.improvement_db 0.8 to 3.5 dB, above zero at every corner (`signoff sim signoff/hualna.toml model`, 2026-12-22). Closed
+       Fitted K3_main -14.7 and -11.9 mA/V^3 at ss_cold and ff_cold against -35.4 at tt, yet improvement > 0 at every corner and code (2.9 to 6.2 dB, schematic core); model.improvement_db 0.9 to 4.6 dB, above zero at every corner (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Closed
    * - R8
      - Second-order products through the shared Ls remix into IM3 that a bare polynomial model
        misses
@@ -72,29 +72,28 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - Maux's source on VSS (modified derivative superposition); the Verilog-A model carries
        K2 inside the macro's own linear network (design note 47)
      - agree.delta_db at tt, and the model's IIP3 with K2 set to zero (model.k2_zero_iip3_dbm).
-       delta_db -0.61 dB (model -0.54 dBm, transistors +0.07 dBm; `signoff sim
-       signoff/hualna.toml agree --corner tt`, 2026-12-22); with K2 zeroed the model gives
-       -2.08 dBm, so the remix is worth 1.5 dB and the model must keep it (design note 49). Met
+       delta_db -0.57 dB (model -0.50 dBm, transistors +0.07 dBm); with K2 zeroed the model
+       gives -2.09 dBm, so the remix is worth 1.6 dB and the model must keep it (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md); design note 49). Met
    * - R9
      - A start-up that only kicks on an edge, or a dead bias, can pass
      - high
      - DC-sensing start-up; slow ramp with EN tied to VDD; every EN-high deck gives no figure
        below half the nominal main current
      - startup.start_ns in three cases and op_on; the planted fault startup_open;
-       tests/test_dead_bias.py (the stab deck with EN held low gives no mu_min). start_ns 114 to 241 ns (limit 500 ns), op_on at every corner; startup_open caught by the faults check; the dead-bias test passes (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md). Met
+       tests/test_dead_bias.py (the stab deck with EN held low gives no mu_min). start_ns 114 to 241 ns (limit 500 ns), op_on at every corner; startup_open caught by the faults check; the dead-bias test passes (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Met
    * - R10
      - The two-tone floor and run time were under-budgeted
      - medium
      - A linear reference network in the same transient shows the floor; tolerances and step
        from convergence runs (design notes 33 and 39)
      - agree.floor_dbc against agree.im3_dbc, model.floor_dbc against model.im3_dbc; the run
-       record's CPU seconds. Model floor -137 to -146 dBc against IM3 -56 to -61 dBc over the
-       corners and samples (`signoff sim signoff/hualna.toml model`, 2026-12-22). Floor -141.1 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
+       record's CPU seconds. Model floor -136 to -146 dBc against IM3 -56 to -63 dBc over the
+       corners and samples (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Floor -137.5 dBc against an IM3 of -60.1 dBc at tt (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md); CPU seconds of every run in runs/signoff.md. Met
    * - S1
      - With EN tied to VDD on a slow ramp, READY rose before the gain settled
      - high
      - POK also waits for a supply detector (design notes 26 and 27)
-     - ramp bench, project row ready_after_ramp at every corner. ramp_ready_lag_ns 3811 ns (ff_hot) to 11384 ns (ss_cold) (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md). Met. At ff_hot the gain settles at 1.39 V on the extracted core and POK rises at 1.44 V, 50 mV ahead
+     - ramp bench, project row ready_after_ramp at every corner. ramp_ready_lag_ns 3811 ns (ff_hot) to 11384 ns (ss_cold) (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Met. At ff_hot the gain settles at 1.39 V on the extracted core and POK rises at 1.44 V, 50 mV ahead
    * - H1
      - The reported improvement includes Maux's linear gain (about 0.9 of the 6.0 dB at tt)
      - medium
@@ -115,13 +114,13 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - high
      - Cdec damped by 14.5 ohm of res_generic_po in series
      - ac and stab run a bond-wire case; project row stability_bond (mu >= 1 at every
-       corner). mu_bond_min 1.55 to 1.65 over the five corners (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md), 1.52 at worst over the crossings (runs/crossings.md). Met
+       corner). mu_bond_min 1.55 to 1.65 over the five corners (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md), 1.52 at worst over the crossings (runs/crossings.md). Met
    * - H4
      - A drawn array loads the gate more than the estimate: S11 at ss_cold fell from -11.7 to
        -8.7 dB on the first extraction
      - medium
      - Cgsx 150 to 117 fF and Lg 11.5 to 11.2 nH, tuned on the extracted core
-     - ac on the extracted core at every corner. S11 -12.34 dB at worst (ff_cold), gain 15.70 dB at worst (ss_cold) on the extracted core (`make check` in a clean clone, 2026-12-22, commit 7431c91; runs/signoff.md). Met
+     - ac on the extracted core at every corner. S11 -12.34 dB at worst (ff_cold), gain 15.70 dB at worst (ss_cold) on the extracted core (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). Met
    * - H5
      - The fit report compared K3 at each device's own gate (Caux divider 0.85, not 0.95)
      - low
@@ -135,13 +134,12 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
        returned to VB_MAIN, as a copied Rbm line would leave it. The planned reversal of the
        offset string cannot be made by a wiring slip here (design note 52)
      - [[fault]] aux_bias_net (tests/faults/aux_bias_net.patch): the model's IIP3 at tt falls
-       to -8.90 dBm, improvement -5.4 dB (`python3 model/bench.py` on the patched cells at tt,
-       2026-12-22); caught by the faults check of the whole run
+       to -8.91 dBm at tt; caught by the faults check (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md)
    * - H7
      - CI did not finish on a machine about 5 times slower per core
      - high
      - Each long bench made cheaper and shown against its old figure (design notes 36 to 40): agree at a 4 ps cap with 45 ns of settling and an idle sequencer of kit transistors; the merged-finger extraction (half the cost of each transient step); KLU in every transient; the ramp stops at READY, clocks from 1.2 V and sweeps 25 supplies; wake ends at 2.0 us. Every bench's minutes are at least 15 times its CPU seconds here
-     - runs/signoff.md, CPU seconds per run and the 8-core and 2-core estimates. Clean-clone `.ci/run` with an empty HOME, SIGNOFF PASS for lna_core and OPEN for hualna with every open row pending: 1019 s on 8 cores at commit 10a1c70, 1672 s at e7fd981, 1851 s at 76d86ca and 2059 s at b900c17 (2026-12-22), the same work, the later three with every run about twice as slow on this virtual machine (6422, 11482, 12461 and 14060 CPU s of simulation). The e7fd981 run needs at least 23.9 min on 8 cores and 95.7 min on 2 (its record, runs/signoff.md as committed in 00f4233); the slowest, 26 and 104 min. This machine ran the first landing's agree deck for over 20 minutes where the landing machine took 248 s, so it is itself at least four times slower per core. Under 30 minutes in two of the four runs and 31 and 34 minutes in the slowest two. With the model bench, the logic bench, the flow and the routed sequencer added, the clean-clone run at commit 7431c91 took 2793 s (46.5 min) on 8 cores, 16386 CPU s of simulation, at least 34.1 min on 8 cores and 136.5 min on 2 at this machine's speed (runs/signoff.md); wake is 7572 CPU s of it. A second clean-clone run at commit e4d0a49 took 1918 s (32 min, 10891 CPU s). Open (pending ci_time)
+     - runs/signoff.md, CPU seconds per run and the 8-core and 2-core estimates. Clean-clone `.ci/run` with an empty HOME, SIGNOFF PASS for lna_core and OPEN for hualna with every open row pending: 1019 s on 8 cores at commit 10a1c70, 1672 s at e7fd981, 1851 s at 76d86ca and 2059 s at b900c17 (2026-12-22), the same work, the later three with every run about twice as slow on this virtual machine (6422, 11482, 12461 and 14060 CPU s of simulation). The e7fd981 run needs at least 23.9 min on 8 cores and 95.7 min on 2 (its record, runs/signoff.md as committed in 00f4233); the slowest, 26 and 104 min. This machine ran the first landing's agree deck for over 20 minutes where the landing machine took 248 s, so it is itself at least four times slower per core. Under 30 minutes in two of the four runs and 31 and 34 minutes in the slowest two. With the model bench, the logic bench, the flow and the routed sequencer added, the clean-clone run at commit 7431c91 took 2793 s (46.5 min) on 8 cores, 16386 CPU s of simulation, at least 34.1 min on 8 cores and 136.5 min on 2 at this machine's speed (its record, runs/signoff.md as committed in e4d0a49); wake is 7572 CPU s of it. A second clean-clone run at commit e4d0a49 took 1918 s (32 min, 10891 CPU s), and a third at b8f56ed 2418 s (40 min, 14743 CPU s; at least 30.7 min on 8 cores and 122.9 min on 2, runs/signoff.md). Open (pending ci_time)
    * - H8
      - XPCAS, the CASG current source, is in triode at ss_hot (Vsd 85 mV, Vdsat 142 mV),
        so CASG follows VDD

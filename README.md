@@ -65,10 +65,9 @@ IM3 of -60 dBc.
 
 The Verilog-A model (model/hualna.va: a polynomial drain current per device inside the
 macro's own linear network, fitted from DC sweeps of the devices in the whole macro at each
-corner and mismatch sample) gives -0.54 dBm at tt, 0.61 dB below the transistors in the same
-agree run (`signoff sim signoff/hualna.toml agree --corner tt`, 2026-12-22), and -2.13 dBm at
-its worst corner (ff_cold); over 24 mismatch samples its worst is -2.09 dBm (`signoff sim
-signoff/hualna.toml model`, 2026-12-22). Its improvement is 2.7 dB at tt, against the transistors' 4.8 dB (design notes
+corner and mismatch sample) gives -0.50 dBm at tt, 0.57 dB below the transistors in the same
+agree run, and -2.09 dBm at its worst corner (ff_cold); over 24 mismatch samples its worst is
+-2.05 dBm (the run named below). Its improvement is 2.8 dB at tt, against the transistors' 4.8 dB (design notes
 items 47 to 52). Records of longer runs, all on transistors (schematic core): the trim search
 at every corner (runs/trim.md, 2026-12-22) records codes 1 (tt), 7 (ss) and 0 (ff), with which
 the worst corner gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples at tt
@@ -76,13 +75,11 @@ the worst corner gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples 
 a sigma of 2.47 mV (auxbias, 24 samples in the run named below). Every block's shortest bench
 holds its rows at six crossings of devices, passives and supply (runs/crossings.md).
 
-A clean-clone `.ci/run` with an empty HOME took 46.5 minutes on 8 cores of the development
-machine at commit 7431c91 (2026-12-22), with SIGNOFF PASS on both configurations; its 16386 CPU
-seconds of simulation need at least 34 minutes on 8 cores and 137 on 2 at this machine's speed,
-and the wake bench is 46% of them (runs/signoff.md). A second run, at commit e4d0a49, took 32
-minutes (10891 CPU seconds), also with SIGNOFF PASS on both. Before the model, the logic bench and the
-flow were added, four runs took 17 to 34 minutes, as the machine's speed varied about
-twofold. The 30-minute aim is missed (signoff/pending, ci_time).
+A clean-clone `.ci/run` with an empty HOME took 40 minutes on 8 cores of the development
+machine at commit b8f56ed (2026-12-22), with SIGNOFF PASS on both configurations; its 14743 CPU
+seconds of simulation need at least 31 minutes on 8 cores and 123 on 2 at this machine's speed,
+and the wake bench is 45% of them (runs/signoff.md). Runs of the same change at 7431c91 and
+e4d0a49 took 46.5 and 32 minutes, as the machine's speed varies. The 30-minute aim is missed (signoff/pending, ci_time).
 
 The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, LVS and its own
 row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
@@ -101,20 +98,20 @@ transistor-level benches simulate its routed netlist. The datasheet is doc/datas
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 05:51 UTC, commit 7431c91; verdict: SIGNOFF PASS hualna: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed; verdict: SIGNOFF PASS hualna: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.697 | dB | ss_cold | 15.697 | 16.868 | met on the schematic | lna_core extracted, the rest schematic |
 | noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.6218 | dB | ss_hot | 2.4869 | 3.6218 | met on the schematic | lna_core extracted, the rest schematic |
 | input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -12.337 | dB | ff_cold | -14.822 | -12.337 | met on the schematic | lna_core extracted, the rest schematic |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 | -2.1269 | dBm | ff_cold | -2.1269 | 1.6682 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 | -2.0885 | dBm | tt sample 17 | -2.0885 | 0.08303 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 | -2.0891 | dBm | ff_cold | -2.0891 | 1.6936 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 | -2.048 | dBm | tt sample 17 | -2.048 | 0.10143 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
 | EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 459.02 | ns | ss_cold | 225.41 | 459.02 | met on the schematic | lna_core extracted, the rest schematic |
 | supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.31405 | uA | ff_cold temp=85 | 0.20703 | 0.31405 | met on the schematic | lna_core extracted, the rest schematic |
 | supply power with EN high, settled, extracted transistors | at most 12 | 4.7465 | mW | tt | 4.7465 | 4.7465 | met on the schematic | lna_core extracted, the rest schematic |
-| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 | -0.60796 | dB | tt | -0.60796 | -0.60796 | met on the schematic | model less transistors (lna_core extracted, the rest schematic) |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 0.071859 | dBm | tt | 0.071859 | 0.071859 | met on the schematic | lna_core extracted, the rest schematic |
+| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 | -0.56783 | dB | tt | -0.56783 | -0.56783 | met on the schematic | model less transistors (lna_core extracted, the rest schematic) |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 0.071292 | dBm | tt | 0.071292 | 0.071292 | met on the schematic | lna_core extracted, the rest schematic |
 | gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.145 | dB | ff_cold | 16.145 | 17.097 | met on the schematic | lna_core extracted, the rest schematic |
 | READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1136.1 | ns | ss_cold | 1136.1 | 1244.7 | met on the schematic | lna_core extracted, the rest schematic |
 | Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.945 |  | ss_hot | 1.945 | 2.5112 | met on the schematic | lna_core extracted, the rest schematic |
@@ -124,10 +121,10 @@ From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 05:51 UTC, 
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed sky130hd gates, OpenROAD |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 18.424 | ns | tt | 18.424 | 18.424 | met | logic: routed sky130hd gates, OpenROAD |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1539 | ns | tt | 0.1539 | 0.1539 | met | logic: routed sky130hd gates, OpenROAD |
-| IIP3 less that of the same stage with the auxiliary device off | at least 8 | 2.7002 | dB | tt | 2.7002 | 2.7002 | missed on the schematic (stretch) | model, fitted on lna_core extracted, the rest schematic |
-| input 1 dB compression point at 2.44 GHz | at least -14 | -12.536 | dBm | ss_hot | -12.536 | -11.428 | met on the schematic (stretch) | model, fitted on lna_core extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off | at least 8 | 2.7742 | dB | tt | 2.7742 | 2.7742 | missed on the schematic (stretch) | model, fitted on lna_core extracted, the rest schematic |
+| input 1 dB compression point at 2.44 GHz | at least -14 |  | dBm |  |  |  | not measured (stretch) | - |
 | with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 3811.2 | ns | ff_hot | 3811.2 | 11384 | met on the schematic | lna_core extracted, the rest schematic |
-| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -7.1123e-13 | mV | ff_cold temp=85 | -7.1123e-13 | 1.2897e-13 | met on the schematic | lna_core extracted, the rest schematic |
+| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -7.1152e-13 | mV | ff_cold temp=85 | -7.1152e-13 | 1.2954e-13 | met on the schematic | lna_core extracted, the rest schematic |
 | Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.552 |  | ff_hot | 1.552 | 1.6498 | met on the schematic | lna_core extracted, the rest schematic |
 | VB_AUX less the gate voltage at which Maux carries its intended 255.6 uA, mean +- 3 sigma of 24 samples; 35.9 mV is where a quadratic fit of the tt IIP3 against aux bias through the 8 codes of runs/trim.md (3.8 mV a code) falls 1 dB below its peak | at least -35.9, at most 35.9 | -7.6569 | mV | tt, 3sigma of 24 samples | -7.6569 | 7.1843 | met on the schematic | lna_core extracted, the rest schematic |
 <!-- /results -->

@@ -63,13 +63,13 @@ the mismatch run. signoff does not judge them.
 | Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.697 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | Noise figure at 2.44 GHz (.noise) | at most 5 | 3.6218 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | S11, worst in band | at most -7 | -12.337 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3, two -30 dBm tones at 2.440 and 2.450 GHz | at least -5 | -2.1269 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3, every mismatch sample | at least -5 | -2.0885 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| IIP3, two -30 dBm tones at 2.440 and 2.450 GHz | at least -5 | -2.0891 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| IIP3, every mismatch sample | at least -5 | -2.048 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
 | Wake-up, EN to gain within 1 dB | at most 1000 | 459.02 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | Supply current, EN low, 85 C | at most 2 | 0.31405 | uA | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
 | Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.7465 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Model IIP3 less transistor IIP3 | at least -3, at most 3 | -0.60796 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | met on the schematic | S |
-| IIP3, whole circuit on transistors | at least -5 | 0.071859 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| Model IIP3 less transistor IIP3 | at least -3, at most 3 | -0.56783 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | met on the schematic | S |
+| IIP3, whole circuit on transistors | at least -5 | 0.071292 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
 | Gain after READY, whole circuit in transient | at least 11 | 16.145 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | READY less gain settling time | at least 0 | 1136.1 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | Stability mu, 0.1 to 10 GHz | at least 1 | 1.945 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
@@ -79,17 +79,17 @@ the mismatch run. signoff does not judge them.
 | Sequencer routing violations | at most 0 | 0 |  | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
 | Sequencer setup slack, slow and fast | at least 0 | 18.424 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
 | Sequencer hold slack, slow and fast | at least 0 | 0.1539 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
-| IIP3 less that with Maux off | at least 8 (stretch) | 2.7002 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | missed on the schematic (stretch) | S |
-| Input 1 dB compression point | at least -14 (stretch) | -12.536 | dBm | ss_hot | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic (stretch) | S |
+| IIP3 less that with Maux off | at least 8 (stretch) | 2.7742 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | missed on the schematic (stretch) | S |
+| Input 1 dB compression point | at least -14 (stretch) | - | dBm | - | - | the 5 corners | not measured (stretch) | S |
 | READY less gain settling, 100 us supply ramp | at least 0 | 3811.2 | ns | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| RFIN DC level, EN low, 85 C | at least -10, at most 10 | -7.1123e-13 | mV | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| RFIN DC level, EN low, 85 C | at least -10, at most 10 | -7.1152e-13 | mV | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
 | Stability mu with 1 nH bond wires | at least 1 | 1.552 |  | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | Aux bias error from mismatch, mean +- 3 sigma | at least -35.9, at most 35.9 | -7.6569 | mV | tt, 3sigma of 24 samples | lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
 | IIP3, whole circuit, recorded codes | at least -5 | -1.05 | dBm | ss_cold, code 7 | schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
 | IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 4.79 | dB | tt | lna_core extracted, the rest schematic | tt | printed by agree | S |
 | IIP3, whole circuit, mismatch samples | at least -5 | -0.60 | dBm | tt, sample 17 | schematic | tt, 24 of 24 samples ran | record | M |
 
-Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 05:51 UTC, commit 7431c91; its verdict was SIGNOFF PASS hualna: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 919eadf with uncommitted changes, schematic core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-22, commit eb3db9f, schematic core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
+Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed; its verdict was SIGNOFF PASS hualna: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 919eadf with uncommitted changes, schematic core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-22, commit eb3db9f, schematic core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
 <!-- /results -->
 
 ## Curves
@@ -120,8 +120,8 @@ circled (trim search, run T, schematic core).*
 each tone, the right panel the gain against the power of one tone, with lines 1 dB either side
 of the small-signal gain. The gain sweep ends at the edge of the model's wide fit, four times
 the two-tone swing (about -12 dBm a tone), because the polynomial is not valid past it. Where
-the gain has not fallen by 1 dB there, the bench prints that edge as p1db_dbm, a lower bound,
-with p1db_bound = 1.*
+the gain has not fallen by 1 dB there, the bench prints no P1dB, and the row stays
+unmeasured; the gain's change at the edge is printed instead.*
 
 ![Wake-up at tt](wake_tt.png)
 
@@ -221,7 +221,7 @@ simulation against these runs.
 
 At tt the macro draws 2.64 mA (4.75 mW at 1.8 V, supply bench), of which 1.78 mA is the main branch.
 
-All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 05:51 UTC, commit 7431c91: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
+All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
 <!-- /bring-up -->
 
 ## Package and board
@@ -239,7 +239,7 @@ Ls. The table gives the bond-wire case that the ac and stab benches run at each 
 | ff_cold | 17.36 | -5.89 | 1.58 |
 | ff_hot | 17.92 | -5.58 | 1.55 |
 
-From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 05:51 UTC, commit 7431c91: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 is above the bare macro's limit of -7 dB at ff_cold and ff_hot.
+From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 is above the bare macro's limit of -7 dB at ff_cold and ff_hot.
 <!-- /package -->
 
 ## Noise

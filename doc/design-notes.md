@@ -306,7 +306,7 @@ another command is given.
     rises at 1.44 V there, leads it by 50 mV and READY by 2717 ns (ramp, `make check`,
     2026-12-22, commit e7fd981); item 27's 70 mV is the schematic's figure. With the routed
     sequencer netlist (item 55) READY comes 1.1 us later on the ramp at ff_hot, so the lag is
-    3811 ns (`make check` in a clean clone, 2026-12-22, commit 7431c91, runs/signoff.md).
+    3811 ns (`make check` in a clean clone, 2026-12-22, commits 7431c91 and b8f56ed, runs/signoff.md).
 
 ## The Verilog-A model
 
@@ -317,7 +317,9 @@ another command is given.
     Cgsx, Rbm, Caux, Rba, Ls, Ld and the load resistor at the values the kit gives them at the
     corner and sample, the coils from cells/hualna.spice, every capacitor of the extracted core,
     and each device's intrinsic and overlap capacitances and junctions from the operating point.
-    The bias cells are their settled outputs. The fit run (model/fit.spice) runs in one ngspice
+    The bias cells are their settled outputs, so Mcas's gate-bulk charge (CASG to VSS) drops
+    out. The res_high_po resistors' own parasitic capacitance to the substrate (a few fF each)
+    is left out. The fit run (model/fit.spice) runs in one ngspice
     deck with the whole macro, so every device keeps its mismatch draw: the operating point, an
     AC run that gives each gate's drive per volt of source EMF, then clamps on G, GA, X and
     RFOUT (1 mohm to sources at the operating point) and DC sweeps of G and of GA. Mmain's
@@ -326,40 +328,43 @@ another command is given.
     the Caux divider for Maux; 64 and 54 mV at tt), and the P1dB fit four times that. The agree
     bench runs the same fit deck after its two-tones, and its post script runs the model; the
     model's runs (about 5 s) are not in agree's cpu_s, which ngspice prints.
-48. **A DC sweep of the whole macro takes over 60 Newton iterations a point** (a 21-point sweep
-    of an idle source took 1622 iterations; a lone transistor takes 4 a point). Each point
+48. **A DC sweep of the whole macro takes over 60 Newton iterations a point** (scratch decks at
+    tt, 2026-12-22: a 21-point sweep of an idle source in the whole macro took 1622 iterations;
+    a lone transistor takes 4 a point). Each point
     fails itl2 and falls back to stepping. The fit's sweeps therefore use 33 points each
     (two-tone and wide window for each device), 22 s of CPU at tt. A slow transient ramp was
     tried instead: with reltol 1e-7 its step control took 4473 points, with trtol = 1000 it
     took 1269 in 8 s, but K3_main moved by 3 to 5% with the step (-36.6 to -38.7 mA/V^3 against
     -40.3 from DC points), so the DC points stayed.
-49. **Agreement.** At tt on the extracted core the model gives -0.54 dBm against the transistors'
-    +0.07 dBm, delta_db -0.61 dB (`signoff sim signoff/hualna.toml agree --corner tt`,
-    2026-12-22). The model's gain is 17.29 dB against the transistors' 17.08 dB small-signal
-    gain in the same run. With Maux off the model gives -3.24 dBm against the transistors'
-    -4.72 dBm, so its improvement is 2.7 dB against 4.8 dB. With K2 set to zero in both devices
-    the model's IIP3 at tt falls to -2.08 dBm: second-order products remixing through Ls and the
-    gate network are worth 1.5 dB here, which is why the polynomial sits inside the network
+49. **Agreement.** At tt on the extracted core the model gives -0.50 dBm against the transistors'
+    +0.07 dBm, delta_db -0.57 dB (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md). The model's gain
+    is 17.35 dB against the transistors' 17.08 dB small-signal gain in the same run. With Maux
+    off the model gives -3.27 dBm against the transistors' -4.72 dBm, so its improvement is
+    2.8 dB against 4.8 dB. With K2 set to zero in both devices the model's IIP3 at tt falls to
+    -2.09 dBm: second-order products remixing through Ls and the gate network are worth 1.6 dB
+    here, which is why the polynomial sits inside the network
     (review R8).
-50. **The model over the corners and mismatch** (`signoff sim signoff/hualna.toml model`,
-    2026-12-22): IIP3 -0.54 (tt), -1.10 (ss_cold), +1.67 (ss_hot), -2.13 (ff_cold) and +0.28 dBm
-    (ff_hot) with the recorded codes; improvement 0.8 to 3.5 dB, above zero at every corner
-    (review R7). Over the 24 fixed-seed samples at tt the worst is -2.09 dBm (sample 17), the
-    sigma 0.62 dB. The transistor record (runs/mismatch.md, schematic core, the same seeds) has
+50. **The model over the corners and mismatch** (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md): IIP3 -0.50
+    (tt), -1.05 (ss_cold), +1.69 (ss_hot), -2.09 (ff_cold) and +0.29 dBm (ff_hot) with the
+    recorded codes; improvement 0.9 to 4.6 dB, above zero at every corner (review R7). Over the
+    24 fixed-seed samples at tt the worst is -2.05 dBm (sample 17), the sigma 0.62 dB. The transistor record (runs/mismatch.md, schematic core, the same seeds) has
     its worst at the same sample 17 (-0.60 dBm) and a sigma of 0.31 dB; sample by sample the
-    two correlate at 0.50. They agree on which dies are worst, and the model spreads about twice
+    two correlate at 0.51. They agree on which dies are worst, and the model spreads about twice
     as wide: its IM3 follows K3_main, whose fit moves from -69 to -11 mA/V^3 over the samples
     because Mmain sits near its gm3 zero, while the transistors' IM3 also holds terms that
     mismatch leaves alone (K2 remixing, the gate capacitance's own nonlinearity). Both stay over
     2.9 dB above the -5 dBm row.
-51. **P1dB is a bound.** The model's gain at 2.44 GHz does not compress within its wide fit: at
-    the fit's edge (about -12 dBm a tone) it has risen by 0.3 to 0.8 dB, and at tt it would
-    expand by 1 dB near -9.8 dBm. Past the fit a cubic is not valid (the sweep there ran away
-    with a time step too small), so the sweep stops at the edge and p1db_dbm prints that edge as
-    a lower bound, with p1db_bound = 1 (-12.5 dBm worst, ss_hot). signoff/pending says so.
+51. **P1dB is not measured.** The model's gain at 2.44 GHz does not compress within its wide
+    fit: at the fit's edge (about -12 dBm a tone) it has risen by 0.3 to 0.9 dB over the
+    corners (`make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md); a scratch run of the bench at tt that
+    swept further found 1 dB of expansion near -9.8 dBm. Past the fit a cubic is not valid (a sweep there ran away with a time
+    step too small), so the sweep stops at the edge. The bench then prints no p1db_dbm, only the
+    edge (p1db_fit_dbm) and the gain's change there (gain_change_db). A first cut printed the
+    edge as p1db_dbm with a bound flag, which made the stretch row read as met on a figure no
+    compression produced. The row stands on signoff/pending.
 52. **The planted model fault.** tests/faults/aux_bias_net.patch returns Rba to VB_MAIN, as a
     copied Rbm line would. Maux then runs in strong inversion, its K3 is compressive, and the
-    model's IIP3 at tt falls to -8.90 dBm (improvement -5.4 dB), so the iip3 row fails. The
+    model's IIP3 at tt falls to -8.91 dBm (the faults check of `make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md), so the iip3 row fails. The
     planned fault (the offset string reversed so that VB_AUX = VREP + offset) cannot be made by
     a wiring slip here: the string carries a current sink's current, so swapping its ends, or
     the VREP and VB_AUX pins of bias_aux, still leaves VB_AUX below VREP; a TRIM-bit reversal
