@@ -84,34 +84,28 @@ foreach level {rtl gates} {
     }
 }
 
-# Run every case
-# The RTL flops clear on the falling edge of run, so with EN low from time zero they
-# stay unknown and the wake after such a start gives X on READY. The kit's flop models
-# clear on the level and pass. The RTL case is kept as a listed miss: it runs, and its
-# unknowns are printed as rtl_power_up_unknowns, outside the judged figures.
+# Run every case; each counts in the judged figures
 set cases {
-    rtl   bench     main          judged
-    rtl   reset     en_zero       judged
-    rtl   reset     en_x_clk_low  judged
-    rtl   reset     en_x_clk_edge judged
-    rtl   reset     both_x        judged
-    rtl   reset     pok_x         judged
-    rtl   reset_low en_low_hold   judged
-    rtl   reset_low en_low_wake   miss
-    gates bench     main          judged
-    gates reset     en_zero       judged
-    gates reset     en_x_clk_low  judged
-    gates reset     en_x_clk_edge judged
-    gates reset     both_x        judged
-    gates reset     pok_x         judged
-    gates reset_low en_low_hold   judged
-    gates reset_low en_low_wake   judged
+    rtl   bench     main
+    rtl   reset     en_zero
+    rtl   reset     en_x_clk_low
+    rtl   reset     en_x_clk_edge
+    rtl   reset     both_x
+    rtl   reset     pok_x
+    rtl   reset_low en_low_hold
+    rtl   reset_low en_low_wake
+    gates bench     main
+    gates reset     en_zero
+    gates reset     en_x_clk_low
+    gates reset     en_x_clk_edge
+    gates reset     both_x
+    gates reset     pok_x
+    gates reset_low en_low_hold
+    gates reset_low en_low_wake
 }
 set failures 0
 set unknowns 0
-set missed_failures 0
-set missed_unknowns 0
-foreach {level build case kind} $cases {
+foreach {level build case} $cases {
     set log [file join $run ${level}_$case.log]
     run_logged $log vvp -n [file join $run ${level}_$build.vvp] +case=$case
     set channel [open $log]
@@ -132,19 +126,12 @@ foreach {level build case kind} $cases {
     if {$case eq "main" && $wakes == 0} { fail "$level $case: READY was never due (log: $log)" }
 
     say "$level $case: $checks checks, $wakes wakes, $case_failures failures, $case_unknowns unknowns"
-    if {$kind eq "miss"} {
-        incr missed_failures $case_failures
-        incr missed_unknowns $case_unknowns
-    } else {
-        incr failures $case_failures
-        incr unknowns $case_unknowns
-    }
+    incr failures $case_failures
+    incr unknowns $case_unknowns
 }
 
 puts "failures = $failures"
 puts "unknowns = $unknowns"
-puts "rtl_power_up_failures = $missed_failures"
-puts "rtl_power_up_unknowns = $missed_unknowns"
 
 # Print the CPU seconds, children included, for the run record
 source [file join $root logic cpu.tcl]

@@ -17,8 +17,17 @@ module wake_seq (
     logic       ready_q;
     logic       gate_en;
     logic       gclk;
+    logic       clear_n;
 
     assign run = en & pok;
+
+    // Clear the flops on the level of run, through clear_n, which synthesis makes
+    // the same net as run. The flop processes act only on an edge, and a run that is
+    // low from time zero may settle before they wait for it. always_comb runs once at
+    // time zero after every always procedure has started (IEEE 1800-2017, 9.2.2.2),
+    // so clear_n then moves from unknown to run's level, and a low run reaches the
+    // waiting flops as a falling edge.
+    always_comb clear_n = run;
 
     // Gate the clock until READY
     assign gate_en = run & ~ready_q;
@@ -41,8 +50,8 @@ module wake_seq (
 `endif
 
     // Synchronise run
-    always_ff @(posedge gclk or negedge run) begin
-        if (!run) begin
+    always_ff @(posedge gclk or negedge clear_n) begin
+        if (!clear_n) begin
             sync1 <= 1'b0;
             sync2 <= 1'b0;
         end else begin
@@ -52,8 +61,8 @@ module wake_seq (
     end
 
     // Count to READY
-    always_ff @(posedge gclk or negedge run) begin
-        if (!run) begin
+    always_ff @(posedge gclk or negedge clear_n) begin
+        if (!clear_n) begin
             cnt     <= '0;
             ready_q <= 1'b0;
         end else if (sync2 && !ready_q) begin

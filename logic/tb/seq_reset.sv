@@ -4,8 +4,8 @@
 
 module seq_reset;
 
-    // Hold EN low from time zero with LOW_AT_START, so that no edge ever reaches the
-    // flops' asynchronous clear. Otherwise EN and POK start unknown.
+    // Hold EN low from time zero with LOW_AT_START, so that EN itself never has an
+    // edge. Otherwise EN and POK start unknown.
     logic clk = 1'b0;
 `ifdef LOW_AT_START
     logic en  = 1'b0;

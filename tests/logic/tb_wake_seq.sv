@@ -132,8 +132,7 @@ module tb_wake_seq;
     initial begin
         $timeformat(-9, 3, " ns", 10);
 
-        // Power up. The RTL flops clear only on a falling edge of run, so en
-        // and pok go from X to 0 rather than starting at 0.
+        // Power up with en and pok going from X to 0
         #1;
         en  = 1'b0;
         pok = 1'b0;

@@ -129,9 +129,11 @@ moved the wrong way beyond 100 ohm), and the tap of attempt 2 combined with a re
 
 ## Sequencer (logic)
 
-19. **RTL flops stay X at power-up** when run is held low from time 0 (no negedge for the
-    asynchronous clear); the kit's flops clear on the level. The unit test drives EN and POK
-    from X to 0 at 1 ns.
+19. **RTL flops at power-up.** A flop process with an asynchronous clear acts only on an edge,
+    so a run held low from time 0 gave it no negedge and left it X, where the kit's flops clear
+    on the level. The RTL now takes the clear from an always_comb copy of run, which reaches the
+    flops as a falling edge at time 0 (item 54). The unit test drives EN and POK from X to 0 at
+    1 ns.
 20. **An ADC bridge with a band doubles the clock** (0 -> X -> 1 is two rising edges in
     Verilog). One threshold at VDD/2.
 21. **d_cosim's time step is the Verilog precision**: with 1ns/1ns every output came about
@@ -383,11 +385,25 @@ another command is given.
     and at an edge. The shortest pulse (0.5 ns) is above the flops' minimum RESET_B width at tt
     and ss, -40 C, 1.60 V (0.18 and 0.42 ns); at 1.40 V it is 0.77 ns, and nothing filters
     shorter glitches.
-54. **The RTL cannot clear from a time-zero low.** Its flops clear on the falling edge of run,
-    so with EN low from time zero they never clear and a later wake gives X on READY (93
-    unknowns). The gates clear on the level and pass the same case. The RTL case runs as a
-    listed miss (rtl_power_up_unknowns, signoff/pending). The case with EN driven to 0 at time
-    zero passes on the RTL only because Icarus orders time-zero events favourably.
+54. **The RTL clears from a time-zero low.** Its flops used to clear on the falling edge of
+    run, a continuous assignment: with EN low from time zero, run settled before the flop
+    processes waited, they never cleared, and the wake that followed gave X on READY (93
+    unknowns in seq_sim's case en_low_wake, then a listed miss). The mend: the flops clear on
+    clear_n, set by `always_comb clear_n = run`. always_comb runs once at time zero after every
+    always procedure has started (IEEE 1800-2017, 9.2.2.2; in Icarus its time-zero trigger is
+    the first event of time zero's inactive region), so clear_n moves from X to run's level
+    while the flops wait, and a low run clears them, as the kit's flops clear on the level. This
+    follows from the standard, not from Icarus's order of time-zero events, and it also covers
+    the cases that set EN to 0 in a procedure at time zero (en_zero), which before passed only
+    because Icarus ordered them favourably. READY and the clock gate still read run directly,
+    so READY is 0 at time zero before the always_comb runs. Synthesis makes clear_n the same net
+    as run: logic/synth.tcl gives the same 29 cells (9 dfrtp_1 clearing on that net, dlclkp_1,
+    364.10 um2) before and after, and the stock flow's synthesis the same 46 cells. en_low_wake
+    is unchanged and now counts in the judged figures like every case: 0 failures and 0
+    unknowns on the RTL and on the gates, failures = 0 and unknowns = 0 over all 16 cases
+    (`tclsh logic/seq_sim.tcl` and `signoff sim signoff/hualna.toml seq_sim`, 2026-12-22, on
+    122d890 with this mend). The old RTL under the new logic/seq_sim.tcl gives failures = 93 and
+    unknowns = 93.
 55. **seq_flow** runs the stock flow (sky130hd, logic/flow/) with CORNERS = slow fast:
     ss_n40C_1v60 left less setup slack than ss_100C_1v60 (18.38 against 18.57 ns), and
     ff_n40C_1v95 less hold slack than ff_100C_1v95 (0.154 against 0.169 ns). The kit has no
