@@ -47,10 +47,10 @@ check: test signoff pending
 
 # records of long runs, kept in runs/
 trim: tools logic layout-all
-	$(PYTHON) trim/pick.py
+	$(PYTHON) trim/pick.py --extracted --jobs 4
 
 mismatch: tools logic layout-all
-	$(PYTHON) runs/mismatch.py
+	$(PYTHON) runs/mismatch.py --extracted
 
 fit: tools logic
 	$(PYTHON) model/fit_report.py --out doc/fit-report.md

@@ -8,7 +8,7 @@ Ven ens 0 {vdd}
 Ren ens EN 1k
 Vclk clks 0 0
 Rclk clks CLK 1k
-.save v(RFIN) v(RFOUT) v(src) v(xdut.xls.m) v(VSSM)
+.save v(RFIN) v(RFOUT) v(src) v(xdut.xls.m) v(xdut.sa) v(VSSM)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -16,7 +16,7 @@ set wr_vecnames
 * measure on an ideal supply
 * skip a dead bias, under half of 1.8 mA
 op
-let imain_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
+let imain_ma = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10) * 1e3
 print imain_ma
 if imain_ma > 0.9
   ac lin 35 2.400e9 2.4835e9
@@ -31,7 +31,7 @@ end
 alterparam bond = 1
 reset
 op
-let imain_bond_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
+let imain_bond_ma = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10) * 1e3
 print imain_bond_ma
 if imain_bond_ma > 0.9
   ac lin 35 2.400e9 2.4835e9

@@ -39,7 +39,7 @@ XLl lin lmid ind_q10 L=11.5n
 Cl1 lmid 0 0.35p
 Rl2 lmid 0 50
 
-.save v(RFOUT) v(RFIN) v(lmid) v(xdut.g) v(xdut.s) v(xdut.xls.m) v(VSSM)
+.save v(RFOUT) v(RFIN) v(lmid) v(xdut.g) v(xdut.s) v(xdut.xls.m) v(xdut.sa) v(VSSM)
 .control
 option reltol=1e-6 abstol=1e-13 vntol=1e-8 klu
 set wr_singlescale
@@ -68,7 +68,7 @@ end
 optran 1 1 1 100n 10u 0
 
 * check the main branch current
-let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
+let imain = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10)
 let imain_ma = imain*1e3
 print imain_ma
 

@@ -1,9 +1,9 @@
 hualna auxbias: aux bias error
 .include trim/codes.spice
 
-* set Maux's intended current, all 32 units
-* iaux_ua of signoff sim signoff/hualna.toml auxbias --corner tt (nominal, trim code 1), 2026-12-21
-.param i_int = 255.573u
+* set Maux's intended current, all 40 units
+* iaux_ua of signoff sim signoff/hualna.toml auxbias --corner tt (nominal, trim code 0), 2026-12-22
+.param i_int = 390.07u
 .csparam iint = {i_int}
 
 * drive the supply, enable and trim code
@@ -24,7 +24,7 @@ Voff ioff ioffa 0
 XA en vdd 0 vrep ioffa vbaux trim2 trim1 trim0 bias_aux
 
 * turn Mmain off (G and S on VSS), so RFOUT carries Maux's current alone
-XC 0 ga 0 rfout casg vbm vrep vbaux en vdd 0 lna_core
+XC 0 ga 0 rfout casg vbm vrep vbaux en vdd 0 0 lna_core
 Vout vdd rfout 0
 Vga ga 0 0
 
@@ -44,9 +44,9 @@ print irep_ua
 print ioff_ua
 
 * check for a dead bias
-let ok_rep = (irep_ua gt 250) and (irep_ua lt 1000)
+let ok_rep = (irep_ua gt 125) and (irep_ua lt 500)
 let ok_off = (ioff_ua gt 5) and (ioff_ua lt 20)
-let ok_vb = (offset_mv gt 10) and (offset_mv lt 120) and (vb_aux_mv gt 300) and (vb_aux_mv lt 1000)
+let ok_vb = (offset_mv gt -5) and (offset_mv lt 120) and (vb_aux_mv gt 300) and (vb_aux_mv lt 1000)
 if ok_rep and ok_off and ok_vb
 
 * set the sweep window

@@ -14,7 +14,8 @@ Vga GA 0 0
 Vaux VB_AUX 0 0
 Vrep VREP 0 0
 * place the core with S on VSS, Mmain alone on RFOUT
-XDUT G GA 0 RFOUT CASG VB_MAIN VREP VB_AUX EN VDD 0 lna_core
+* tie SA to VSS too, so that Mmir's source sits where Mmain's does
+XDUT G GA 0 RFOUT CASG VB_MAIN VREP VB_AUX EN VDD 0 0 lna_core
 .control
 * read the bias
 op

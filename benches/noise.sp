@@ -12,7 +12,7 @@ Rclk clks CLK 1k
 
 * check the main branch current
 op
-let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
+let imain = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10)
 let imain_ma = imain*1e3
 print imain_ma
 

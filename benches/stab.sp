@@ -11,7 +11,7 @@ Ven ens 0 {vdd}
 Ren ens EN 1k
 Vclk clks 0 0
 Rclk clks CLK 1k
-.save v(RFIN) v(RFOUT) v(xdut.xls.m) v(VSSM)
+.save v(RFIN) v(RFOUT) v(xdut.xls.m) v(xdut.sa) v(VSSM)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,7 +19,7 @@ set wr_vecnames
 * measure on an ideal supply
 * Skip a dead bias, whose passive two-port would show mu > 1.
 op
-let imain_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
+let imain_ma = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10) * 1e3
 print imain_ma
 if imain_ma > 0.9
   ac dec 40 0.1e9 10e9
@@ -38,7 +38,7 @@ reset
 alter @Vs[acmag] = 1
 alter @Vp2[acmag] = 0
 op
-let imain_bond_ma = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10) * 1e3
+let imain_bond_ma = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10) * 1e3
 print imain_bond_ma
 if imain_bond_ma > 0.9
   ac dec 40 0.1e9 10e9

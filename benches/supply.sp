@@ -10,7 +10,7 @@ Ven ens 0 pwl(0 0 2u 0 2.0001u {vdd})
 Ren ens EN 1k
 Vclk clks 0 pulse(0 {vdd} 7n 100p 100p {15.625n-100p} 31.25n)
 Rclk clks CLK 100
-.save i(Vdd) v(VDD) v(RFIN) v(READY) v(xdut.xls.m) v(VSSM)
+.save i(Vdd) v(VDD) v(RFIN) v(READY) v(xdut.xls.m) v(xdut.sa) v(VSSM)
 .control
 option klu
 tran 0.1n 4u 0 0.5n
@@ -27,7 +27,7 @@ print rfin_off_mv
 * The window's first 30 ns still count clocks, about 6 uA against 2.6 mA.
 let psup = -i(Vdd)*v(VDD)
 meas tran pavg_on avg psup from=3.5u to=4.0u
-let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
+let imain = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10)
 meas tran imain_on avg imain from=3.5u to=4.0u
 let imain_ma = imain_on*1e3
 print imain_ma

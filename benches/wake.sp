@@ -13,7 +13,7 @@ Ven ens 0 pwl(0 0 100n 0 100.1n {vdd})
 Ren ens EN 1k
 Vclk clks 0 pulse(0 {vdd} 7n 100p 100p {15.625n-100p} 31.25n)
 Rclk clks CLK 100
-.save v(RFOUT) v(RFIN) v(EN) v(READY) v(xdut.xls.m) v(VSSM)
+.save v(RFOUT) v(RFIN) v(EN) v(READY) v(xdut.xls.m) v(xdut.sa) v(VSSM)
 .control
 option reltol=1e-4 klu
 
@@ -22,7 +22,7 @@ option reltol=1e-4 klu
 tran 10p 2.0u 0 10p
 
 * check the final main branch current
-let imain = (v(xdut.xls.m) - v(VSSM)) / (2*pi*2.44e9*0.6e-9/10)
+let imain = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10)
 meas tran imain_end avg imain from=1.9u to=2.0u
 let imain_ma = imain_end*1e3
 print imain_ma

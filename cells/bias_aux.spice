@@ -13,23 +13,29 @@ XMS sk IOFF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58
 * hold the mirror off with EN low
 XMCL IOFF enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* drop (7 + code) units below VREP
-* RO01 to RO07: fixed 7 units, 26.6 mV at tt
-XRO01 VREP r1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRO02 r1 r2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRO03 r2 r3 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRO04 r3 r4 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRO05 r4 r5 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRO06 r5 r6 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRO07 r6 t0 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-* RT1 to RT7: one unit per code, 3.8 mV at tt
-XRT1 t0 t1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT6 t5 t6 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT7 t6 VB_AUX VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+* drop 3 units a code below VREP
+* RT11 to RT73: 11.4 mV a code at tt, code 0 on VREP itself
+XRT11 VREP t01 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT12 t01 t02 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT13 t02 t1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT21 t1 t11 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT22 t11 t12 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT23 t12 t2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT31 t2 t21 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT32 t21 t22 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT33 t22 t3 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT41 t3 t31 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT42 t31 t32 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT43 t32 t4 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT51 t4 t41 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT52 t41 t42 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT53 t42 t5 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT61 t5 t51 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT62 t51 t52 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT63 t52 t6 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT71 t6 t61 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT72 t61 t62 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT73 t62 VB_AUX VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
 
 * invert the trim bits
 XIT2P trim2b TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +48,7 @@ XIT0N trim0b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 * select the tap
 * The switches are in series with the current sink and add nothing to the offset.
 * level 0, TRIM0
-XS00L t0 trim0b a0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS00L VREP trim0b a0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS00H t1 TRIM0 a0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS01L t2 trim0b a1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS01H t3 TRIM0 a1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

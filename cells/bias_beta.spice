@@ -73,10 +73,10 @@ XSCL su enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XRSM VDD sm VSS sky130_fd_pr__res_high_po w=1.41 l=12.35
 XPMAIN pm vgp sm VDD sky130_fd_pr__pfet_01v8 W=48 L=0.35 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 XPMAINC IMAIN vcp pm VDD sky130_fd_pr__pfet_01v8 W=48 L=0.18 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-* IREP: 50 x P2, 500 uA into the replica diode
-XRSR VDD sr VSS sky130_fd_pr__res_high_po w=5.73 l=4.01
-XPREP pr vgp sr VDD sky130_fd_pr__pfet_01v8 W=500 L=0.35 nf=250 ad=72.5 as=73.08 pd=572.5 ps=577.1
-XPREPC IREP vcp pr VDD sky130_fd_pr__pfet_01v8 W=500 L=0.18 nf=250 ad=72.5 as=73.08 pd=572.5 ps=577.1
+* IREP: 25 x P2, 250 uA into the replica diode, 2.6 uA/um in its 24 units as in Maux
+XRSR VDD sr VSS sky130_fd_pr__res_high_po w=5.73 l=8.02
+XPREP pr vgp sr VDD sky130_fd_pr__pfet_01v8 W=250 L=0.35 nf=125 ad=36.25 as=36.54 pd=286.25 ps=288.5
+XPREPC IREP vcp pr VDD sky130_fd_pr__pfet_01v8 W=250 L=0.18 nf=125 ad=36.25 as=36.54 pd=286.25 ps=288.5
 * IOFF: 1 x P2, 10 uA into bias_aux
 XRSO VDD so VSS sky130_fd_pr__res_high_po w=1.41 l=63.9
 XPOFS po vgp so VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74

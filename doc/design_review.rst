@@ -150,3 +150,82 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
      - noise bench at ss_hot with the device's operating point printed, `signoff sim
        signoff/hualna.toml noise --corner ss_hot --schematic --at vdd=1.62,1.70`,
        2026-12-21 (design note 41); wake, ac and stab at ss_hot in runs/signoff.md
+
+Review of the modified derivative superposition (M1 to M7)
+----------------------------------------------------------
+
+One reading of the plan in design notes 60 to 63 and the specification, by a reviewer who had no
+part in the plan, with plain ngspice decks at the five corners' own supply, temperature and
+resistor and capacitor corners (the sign-off's headers), on the extracted core and on the
+schematic, 2026-12-22. The plan was then changed as the fixes say (design note 64), and the
+runs in the last column are of the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run or test, and result
+   * - M1
+     - ss_cold stays phase-limited: 5.4 dB of improvement at best over the eight codes, and the
+       trim moves IIP3 by 0.9 dB, against the targets of 6 dB and 3 dB. The kit's
+       high-resistance corner lowers the beta multiplier's current and Mmain's gm, and the aux's
+       IM3 turns 14 to 19 degrees off anti-phase
+     - medium
+     - None in this change: a main bias that does not follow the resistor corner is a
+       bias_beta redesign. The offset now starts at VREP (code 0), so the highest bias is
+       in reach. Three recorded attempts (design note 64); the rows stay on pending
+     - `make trim` (runs/trim.md): ss_cold 5.23 dB at code 2, IIP3 over the codes 1.58 dB.
+       Exploration at ss, -20 C, 1.62 V: 19.2 degrees with the high-resistance corner, 4.9 with
+       the low one. Open (pending iip3_improvement_ss_cold, trim_authority_ss_cold)
+   * - M2
+     - Power at tt 5.04 mW at code 1, over the 5 mW target: Maux draws 365 to 375 uA
+     - medium
+     - Mrep near Maux's density: 24 units at 250 uA instead of 500 uA (0.45 mW less)
+     - supply at tt, recorded code 0: 4.58 mW (`signoff sim signoff/hualna.toml supply --corner
+       tt`, 2026-12-22). Met (row power_target)
+   * - M3
+     - ff_hot's IIP3 moves only 2.84 dB over the eight codes of the plan's string
+     - medium
+     - The string's fixed units removed: the codes span 0 to 80 mV below VREP
+     - runs/trim.md: ff_hot moves 3.53 dB over the codes, improvement 6.34 dB at the recorded
+       code 0. Met
+   * - M4
+     - Caux's charge through Rbm and Rba settles with 270 to 300 ns, five times the plan's
+       50 ns rule; GA is within 1 mV of final only at about 1.3 us
+     - medium
+     - None: the 50 ns rule serves the wake-up row, which holds with a wide margin, and Rbm
+       and Rba at 5 kohm leave the cancellation as it was (design note 64) while they would
+       cost noise figure at ss_hot, where NF is 3.58 dB against the 3.7 dB target. Recorded as
+       an exception to the budget
+     - wake at ss_cold and tt: settle_ns 238 and 172 ns against 1000 ns, READY 1295 and 1298 ns
+       after settling (`signoff sim signoff/hualna.toml wake --corner ss_cold,tt`, 2026-12-22).
+       Met
+   * - M5
+     - The trim step is 11.4 mV against the plan's 5 mV, and half a step plus 2 sigma of the
+       aux-bias error (11.4 mV) exceeds the 7.5 mV budget
+     - medium
+     - None: a 5 mV step over eight codes spans 35 mV, too little for the 3 dB of trim
+       authority that ff_hot needs (3.53 dB over 80 mV). Half a step costs 0.4 dB at tt. The
+       aux-bias row's bound now comes from the new trim record (13.8 mV)
+     - runs/trim.md; auxbias over 24 samples at tt: mean +- 3 sigma -11.2 to +10.8 mV against
+       +-13.8 mV, sigma 3.67 mV (`signoff sim signoff/hualna.toml auxbias --corner tt
+       --samples 24`, 2026-12-22). Met for the row; the plan's 2 mV sigma target is missed
+   * - M6
+     - The IIP3 spread over mismatch grows about six times (sigma 1.77 dB on the schematic),
+       and two of 24 dies improve by under 8 dB
+     - low
+     - None: every die stays above the 0 dBm target. The spread is the price of a small
+       residual; the model's mismatch row and `make mismatch` both record it
+     - `make mismatch` (runs/mismatch.md, extracted core, code 0): worst +1.94 dBm, sigma
+       1.26 dB. Met for the targets
+   * - M7
+     - The plan quoted 13.3 dB at tt for the network before its retune; the retuned network
+       (Lg 10.8 nH, Cgsx 80 fF) gives 10.7 dB in the same exploration
+     - low
+     - Figures now quoted for the network as built; the retune keeps S11 and gain at the band
+       edges, which the old network would lose with the larger aux
+     - runs/trim.md at tt: 10.24 dB. Met

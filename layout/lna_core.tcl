@@ -86,19 +86,16 @@ load lna_core
 
 # Array plan
 # Dummies (D) close every row and fill the free centre slots, Mmir (I) sits at the centre of
-# row 2. Odd rows swap Maux (A) and Mrep (R) so that the two interleave in both directions.
+# row 2. Each half row holds five Maux (A) and three Mrep (R) units. The outer rows and the
+# inner rows take two patterns that shift Mrep along, so the two kinds interleave in both
+# directions, and rows 0 and 3 (1 and 2) match to keep the centroid in the middle.
 set pitch_x 1.6
 set pitch_y 4.4
-set half_row {D A R A R A R A R M M M}
+set outer_half {D A R A A R A A R M M M}
+set inner_half {D R A A R A A R A M M M}
 set rows {}
 for {set row 0} {$row < 4} {incr row} {
-    set left {}
-    foreach kind $half_row {
-        if {$row % 2 == 1} {
-            set kind [string map {A R R A} $kind]
-        }
-        lappend left $kind
-    }
+    set left [expr {$row == 0 || $row == 3 ? $outer_half : $inner_half}]
     set centre [expr {$row == 2 ? "I" : "D"}]
     lappend rows [concat $left [list $centre] [lreverse $left]]
 }
@@ -107,19 +104,19 @@ set centre_x [expr {($columns - 1) / 2 * $pitch_x}]
 set array_right [expr {($columns - 1) * $pitch_x}]
 
 # Nets of each unit kind
-set gate_net {M G A GA R VREP D VSS}
-set drain_net {M X A X R VREP D VSS}
-set source_net {M S A VSS R VSS D VSS}
+set gate_net {M G A GA R VREP D SA}
+set drain_net {M X A X R VREP D SA}
+set source_net {M S A SA R SA D SA}
 
 # Track heights above a row centre
 # Drain and source tracks (metal2) cross the fingers, gate tracks run above the poly heads.
 # X crosses the upper half of the fingers, the source tracks the lower half.
-set track_y {X 0.65 VSS -0.2 S -0.7 G 1.75 GA 2.3 VREP 2.85}
+set track_y {X 0.65 SA -0.2 S -0.7 G 1.75 GA 2.3 VREP 2.85}
 
 # Strap columns (metal3)
 set strap_x [dict create \
     GA [expr {$centre_x - 3.2}] G [expr {$centre_x - 1.2}] VB_MAIN [expr {$centre_x - 0.2}] \
-    S [expr {$centre_x + 1.2}] VREP [expr {$centre_x + 3.2}] \
+    S [expr {$centre_x + 1.2}] SA [expr {$centre_x + 2.2}] VREP [expr {$centre_x + 3.2}] \
     X [list [expr {$centre_x - 10.4}] [expr {$centre_x + 10.4}]]]
 
 # Other blocks, bottom to top
@@ -160,8 +157,8 @@ for {set row 0} {$row < 4} {incr row} {
             rect m1 [expr {$x - 0.335}] [expr {$y + 1.0}] [expr {$x - 0.105}] [expr {$y + 1.42}]
             via1 [expr {$x - 0.2}] [expr {$y + 1.29}]
             via2 [expr {$x - 0.2}] [expr {$y + 1.29}]
-            via1 [expr {$x + 0.22}] [expr {$y + [dict get $track_y VSS]}]
-            reach_add $row VSS $x
+            via1 [expr {$x + 0.22}] [expr {$y + [dict get $track_y SA]}]
+            reach_add $row SA $x
             continue
         }
 
@@ -190,7 +187,7 @@ for {set row 0} {$row < 4} {incr row} {
         }
 
         # Tie a dummy's gate to its source
-        if {$gate eq "VSS"} {
+        if {$kind eq "D"} {
             rect m1 [expr {$x + 0.365}] [expr {$y + 1.0}] [expr {$x + 0.595}] [expr {$y + 1.42}]
             continue
         }
@@ -217,13 +214,11 @@ tap $ring_left $ring_bottom [expr {$ring_left + 0.41}] $ring_top
 tap [expr {$ring_right - 0.41}] $ring_bottom $ring_right $ring_top
 tap $ring_left $mid_tap $ring_right [expr {$mid_tap + 0.41}]
 
-# Row tracks (metal2), VSS out to the ring on both sides
+# Row tracks (metal2)
 puts "lna_core: wiring the array"
-set ring_left_x [expr {$ring_left + 0.205}]
-set ring_right_x [expr {$ring_right - 0.205}]
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row * $pitch_y}]
-    foreach net {X S G GA VREP} {
+    foreach net {X SA S G GA VREP} {
         lassign [dict get $reach $row,$net] low high
         foreach strap [dict get $strap_x $net] {
             set low [expr {min($low, $strap)}]
@@ -231,15 +226,11 @@ for {set row 0} {$row < 4} {incr row} {
         }
         hwire m2 [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {$y + [dict get $track_y $net]}] 0.3
     }
-    set vss_y [expr {$y + [dict get $track_y VSS]}]
-    hwire m2 $ring_left $ring_right $vss_y 0.3
-    via1 $ring_left_x $vss_y
-    via1 $ring_right_x $vss_y
 }
 
 # Straps between rows (metal3), down past the ring to the ports
 set port_y [expr {$ring_bottom - 0.6}]
-foreach net {G S GA VREP} {
+foreach net {G S SA GA VREP} {
     set x [dict get $strap_x $net]
     set top [expr {3 * $pitch_y + [dict get $track_y $net]}]
     vwire m3 $x $port_y $top 0.4
@@ -355,7 +346,8 @@ pin VREP m3 [dict get $strap_x VREP] [expr {$port_y + 0.2}] 7
 pin VB_AUX m2 [expr {$swa_x + 0.8}] $stub_y 8
 pin EN m2 [expr {$invp_x - 1.8}] $en_y 9
 pin VDD m1 [expr {$invp_x + 0.22}] [expr {$switch_y + 1.6}] 10
-pin VSS m2 [expr {$ring_left + 0.9}] [dict get $track_y VSS] 11
+pin VSS m1 [expr {$ring_left + 0.9}] [expr {$ring_bottom + 0.205}] 11
+pin SA m3 [dict get $strap_x SA] [expr {$port_y + 0.2}] 12
 
 # Write
 save lna_core

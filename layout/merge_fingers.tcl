@@ -152,11 +152,8 @@ if {[llength $layout_ports] != [llength $ports]} {
 }
 
 # Group the fingers, keep the capacitors as written
-# Fingers with all four terminals on VSS are the array's dummies. They are left out because
-# they carry no current and their junctions face the VSS that they sit on.
 set finger_groups [dict create]
 set capacitors {}
-set dummies 0
 set count 0
 foreach line $elements {
     switch -glob -nocase -- $line {
@@ -172,15 +169,26 @@ foreach line $elements {
     incr count
     lassign [device $line] name nodes model values
     lassign $nodes drain gate source bulk
-    if {[llength [lsort -unique [string tolower $nodes]]] == 1 && [string equal -nocase $drain VSS]} {
-        incr dummies
-        continue
+    set ad [size $values ad]
+    set as [size $values as]
+    set pd [size $values pd]
+    set ps [size $values ps]
+
+    # Give a finger with one net on both sides its drain junction twice
+    # Magic lists such a finger's junction on the drain only, and ext2spice fills the source with
+    # the whole net's junction at the net's first device. A unit's two fingers, each taken twice,
+    # sum to the drawn junction.
+    if {[string equal -nocase $drain $source]} {
+        if {$ad <= 0.0 || $pd <= 0.0} {
+            fail "$extracted_file: '$line' has its net on both sides and no drain junction"
+        }
+        set as $ad
+        set ps $pd
     }
     set key [list $model [format %.6g [size $values l]] [format %.6g [size $values w]] $gate $bulk [pair $drain $source]]
-    dict lappend finger_groups $key [list $drain $source \
-        [size $values ad] [size $values as] [size $values pd] [size $values ps]]
+    dict lappend finger_groups $key [list $drain $source $ad $as $pd $ps]
 }
-puts "merge_fingers: $count fingers in [dict size $finger_groups] groups, $dummies VSS dummies left out"
+puts "merge_fingers: $count fingers in [dict size $finger_groups] groups"
 
 # Bind the layout's nets to the schematic's, or return nothing on a conflict
 proc fits {layout_nets schematic_nets} {
@@ -228,7 +236,8 @@ while {[llength $waiting] > 0} {
                 continue
             }
             set schematic_nets [list [dict get $group gate] [dict get $group bulk] [dict get $group drain] [dict get $group source]]
-            foreach order [list $nets [lreverse $nets]] {
+            # Try drain and source both ways round, once if they are one net
+            foreach order [lsort -unique [list $nets [lreverse $nets]]] {
                 set bound [fits [list $gate $bulk {*}$order] $schematic_nets]
                 if {$bound ne ""} {
                     lappend candidates [list $schematic_key [lindex $order 0] [lindex $bound 0]]
@@ -365,7 +374,6 @@ set capacitors [lmap line $capacitors {
 file mkdir [file dirname $output_file]
 set handle [open $output_file.tmp w]
 puts $handle "* $cell: Magic's C-only extraction with the fingers merged into the schematic's devices"
-puts $handle "* Fingers with all four terminals on VSS (array dummies) are left out."
 puts $handle ".subckt $cell [lmap port $ports {dict get $port_of [string tolower $port]}]"
 foreach line $instances {
     puts $handle [dict get $devices [lindex [device $line] 0]]

@@ -41,10 +41,10 @@ def copy_project(dst, files):
     for f in files:
         os.makedirs(os.path.dirname(os.path.join(dst, f)), exist_ok=True)
         shutil.copy2(os.path.join(ROOT, f), os.path.join(dst, f))
-    for sub in ("logic", "gds"):
+    for sub in ("logic", "gds", "extracted"):
         src = os.path.join(ROOT, "build", sub)
         if not os.path.isdir(src):
-            sys.exit(f"trim: build/{sub} is missing: run `make logic layout` first")
+            sys.exit(f"trim: build/{sub} is missing: run `make logic layout-all` first")
         shutil.copytree(src, os.path.join(dst, "build", sub))
     # point the logic wrapper's absolute include at the copy
     tr = os.path.join(dst, "build", "logic", "wake_seq_tr.spice")

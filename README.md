@@ -5,7 +5,8 @@ radio that must hear its own link through a nearby phone's and router's blockers
 is an IIP3 of -5 dBm or better at 11 dB of gain or more, reached by derivative superposition: a
 sub-threshold auxiliary nfet_01v8 shares the drain of the main nfet_01v8 of an inductively
 degenerated cascode stage, and its expansive third-order coefficient cancels the main device's
-compressive one. The auxiliary bias is a threshold replica less a trimmed PTAT offset, so the
+compressive one. The auxiliary device's source sits on a tap of the source coil (the modified
+method), so that its third-order current meets the main stage's in anti-phase. The auxiliary bias is a threshold replica less a trimmed PTAT offset, so the
 cancellation point follows process and temperature, and a 3-bit static trim removes what
 tracking leaves. Every block is hand-written SPICE on the kit's devices. The core (main,
 auxiliary, replica and cascode devices with the power-down switches) is drawn by a Magic Tcl
@@ -19,15 +20,18 @@ script, and every bench simulates its extraction. The wake sequencer is SystemVe
         │                              ├──────────────────── RFOUT ── next stage (150 fF)
         │                         Mcas ┤├── CASG  (bias_beta: 30 µA into a cascode replica,
         │                              │ X           2 pF MIM)
- RFIN ──┼─ Cin 2 pF ── Lg 11.2 nH ── G ┤├ Mmain 96 µm      GA ┤├ Maux 128 µm (source on VSS)
+ RFIN ──┼─ Cin 2 pF ── Lg 10.8 nH ── G ┤├ Mmain 96 µm      GA ┤├ Maux 160 µm (40 units)
  (0 V)  │  Rin 20 kΩ       (Q 10)  │   │ S                 │    │
-        │                 Cgsx 117 fF  Ls 0.6 nH (Q 10)    Caux 1 pF from G; Rba 20 kΩ
-        │                 Rbm 20 kΩ    │                    │
+        │                 Cgsx 80 fF   Ls1 0.24 nH (Q 10)  │    │
+        │                 Rbm 20 kΩ    ├── SA ─────────────┼────┘ (Maux's source on the tap)
+        │                              Ls2 0.36 nH (Q 10) ── VSS
+        │                 Caux 4 pF from G to GA, Rba 20 kΩ from VB_AUX to GA
         │           VB_MAIN ── Mmir (1:48)       VB_AUX = VREP − I_OFF·R_off(TRIM)
-        │                                              VREP ── Mrep (32 units, as Maux)
+        │                                              VREP ── Mrep (24 units, beside Maux)
         └── bias_beta: weak-inversion beta multiplier (PTAT), DC start-up, I_MAIN 48 µA,
-            I_REP 500 µA, I_OFF 10 µA, CASG, POK (bias and supply good)
-            bias_aux: 14-unit res_high_po string, 3-bit trim decoded by nfet switches, 3.8 mV/code
+            I_REP 400 µA, I_OFF 10 µA, CASG, POK (bias and supply good)
+            bias_aux: 26-unit res_high_po string, 3-bit trim decoded by nfet switches,
+            19 mV + 11.4 mV/code at tt
  EN ──── power-down of every bias; VB_MAIN, VB_AUX, CASG pulled to VSS
  EN, POK, CLK ── wake_seq: clock gate (run and not READY), 2-flop synchroniser, count 40 → READY
 ```

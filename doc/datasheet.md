@@ -4,16 +4,21 @@ hualna is a 2.4 GHz low-noise amplifier hard macro on SKY130 at 1.8 V. It is an 
 degenerated cascode stage on nfet_01v8 whose third-order distortion is cancelled by derivative
 superposition. An auxiliary nfet_01v8 (Maux) biased below threshold shares the main device's
 drain, and its expansive third-order term cancels the main device's compressive one. Maux's
-gate bias is a threshold replica less an offset that you set with a 3-bit static trim. A
+source sits on a tap of the source coil, so that its third-order current meets the main
+stage's in anti-phase (the modified method), and its gate is driven from the main gate through
+a 4 pF capacitor. Maux's gate bias is a threshold replica less an offset that you set with a
+3-bit static trim. A
 beta-multiplier biases the stage, and a small SystemVerilog sequencer raises READY once the
 gain has settled. The macro is meant for a wearable radio that must keep its own link through
 a nearby phone's and router's blockers.
 
 Only the core (lna_core: the main, auxiliary, replica and cascode devices and the power-down
 switches) is drawn. The bias cells and the passive network are simulated as schematics, and
-the three coils (Lg 11.2 nH, Ls 0.6 nH, Ld 20 nH) are lumped models with a Q of 10 at
-2.44 GHz, outside the drawn core. Whatever implements them, on the die or off it, must match
-those values with a Q of 10 or better.
+the coils (Lg 10.8 nH; Ls 0.6 nH in two parts, 0.24 nH from the main source to the tap SA
+and 0.36 nH from SA to VSS; Ld 20 nH) are lumped models with a Q of 10 at 2.44 GHz, outside
+the drawn core. Whatever implements them, on the die or off it, must match those values with a
+Q of 10 or better. The tap's place sets the phase of the cancellation, so the two parts of Ls
+must hold their ratio, and a package's ground inductance counts in the lower part.
 
 ## Ports
 
@@ -112,7 +117,7 @@ outside IM3 and IM5 show the simulation's floor.*
 ![Whole-circuit IIP3 against trim code at each corner](iip3_trim.png)
 
 *Two-tone IIP3 of the whole circuit against trim code at each corner, with the recorded codes
-circled (trim search, run T, schematic core).*
+circled (trim search, run T, extracted core).*
 
 ![Model IIP3 against tone power and model gain against input power at tt](model_tt.png)
 
@@ -134,12 +139,13 @@ after EN rises, and READY is drawn scaled below it.*
 
 ## Trim
 
-The trim sets the offset of VB_AUX below the replica's VREP to (7 + code) resistor units,
-about 3.8 mV a code at 27 C, so a higher code lowers Maux's bias. The offset is proportional
-to absolute temperature, because the current that sets it is a copy of the beta-multiplier's.
+The trim sets the offset of VB_AUX below the replica's VREP to three resistor units a code,
+about 11.4 mV a code at 27 C, with code 0 on VREP itself, so a higher code lowers Maux's bias.
+The offset is proportional to absolute temperature, because the current that sets it is a copy
+of the beta-multiplier's.
 
 `make trim` picks the codes. It runs the whole-circuit two-tone of the agree bench at every
-corner with each of the eight codes, in a copy of the project on the schematic core, and gives
+corner with each of the eight codes, in a copy of the project on the extracted core, and gives
 each process the code whose worse corner has the highest IIP3. It writes runs/trim.md and
 trim/codes.spice, and CI simulates every corner with the recorded code of its process. The
 table gives the recorded code of each corner and what it costs against the other codes.
@@ -156,14 +162,14 @@ table gives the recorded code of each corner and what it costs against the other
 From the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 919eadf with uncommitted changes, schematic core (runs/trim.md), whose codes trim/codes.spice sets.
 <!-- /trim -->
 
-The offset does not follow the cancellation point over temperature. In run T the cold corner of each process is best at
-code 7 and the hot corner at code 0, because Maux's third-order term grows at cold while the
-main device's hardly moves. Every corner of run T still holds the IIP3 limit at its recorded
-code.
+In run T the cold and hot corners of each process are best within two codes of each other.
+The hot corners are best at code 0, the top of the range, because Maux's third-order term
+shrinks with temperature at a fixed share of a PTAT current. At ss_cold the cancellation is
+limited by phase rather than bias, so the trim moves IIP3 there by under 2 dB.
 
 On silicon you know the process only roughly, so you trim each part or each lot as follows:
 
-1. Bring the macro up as described below, with code 1.
+1. Bring the macro up as described below, with code 0.
 2. Feed two -30 dBm tones at 2.440 and 2.450 GHz from a 50-ohm source and measure RFOUT with
    a high-impedance probe or through the next stage.
 3. Take IIP3 = Pin + (P_fund - P_IM3) / 2, with Pin the available power of each tone, P_fund
