@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from benches import meas  # noqa: E402
-from model.fit import cubic_fit  # noqa: E402
+from model.fit import poly2_fit  # noqa: E402
 
 F1, F2, PIN = 2.440e9, 2.450e9, -30.0
 SETTLE, WINDOW = 45e-9, 100e-9
@@ -22,6 +22,17 @@ P1DB_POWERS = np.concatenate(([-40.0], np.arange(-24.0, 0.0, 2.0)))
 P1DB_SETTLE, P1DB_PERIODS = 30e-9, 100
 IIP3_POWERS = (-40.0, -35.0, -30.0, -25.0, -20.0)
 R_SOURCE = 50.0
+
+# lna_core's ports in the order model/network.spice places them
+CORE_PORTS = ("G", "GA", "S", "RFOUT", "CASG", "VB_MAIN", "VREP", "VB_AUX", "EN", "VDD", "VSS",
+              "SA")
+# nodes that the model network holds at their settled bias
+HELD = {"VB_MAIN", "VREP", "VB_AUX", "EN", "VDD", "VSS"}
+# device groups: prefix of their values in fit_op.txt, lone instance or unit prefix
+GROUPS = {"main": ("im", "xmm"), "aux": ("ia", "xma"), "cas": ("ic", "xmc"),
+          "rep": ("rep", "xmr"), "mir": ("mir", "xmmir"), "dummy": ("dummy", "xmd")}
+# the coils' nodes in model/network.spice
+COILS = {"XLG": ("A", "G"), "XLS": ("S", "SA"), "XLSA": ("SA", "VSS"), "XLD": ("VDD", "RFOUT")}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -120,6 +131,10 @@ def core_cell(netlist):
             lines.append(line)
     if ports is None:
         raise ModelError(f"{netlist}: no .subckt lna_core")
+    # model/network.spice places the core by position
+    if [p.upper() for p in ports] != list(CORE_PORTS):
+        raise ModelError(f"{netlist}: lna_core's ports are {' '.join(ports)}, the model network "
+                         f"expects {' '.join(CORE_PORTS)}")
     devices = {ln.split()[0].lower(): ln for ln in lines if ln[0] in "xXmM"}
     others = [ln for ln in lines if ln[0] not in "xXmM"]
     return ports, devices, others
@@ -132,22 +147,57 @@ def width(line):
     return float(match.group(1)) * 1e-6
 
 
+def pins(line):
+    """Drain, gate, source and bulk of a device line, upper case."""
+    words = line.split()
+    if len(words) < 6:
+        raise ModelError(f"device line '{line}' lacks its four pins and model")
+    return tuple(w.upper() for w in words[1:5])
+
+
 def units(devices, prefix):
-    names = [n for n in devices if re.fullmatch(prefix + r"\d+", n)]
+    """Count, width and pins of a device drawn as units named prefix1, prefix2, ...; every
+    unit must match the first, since the fit reads one unit and multiplies."""
+    names = sorted((n for n in devices if re.fullmatch(prefix + r"\d+", n)),
+                   key=lambda n: int(n[len(prefix):]))
     if not names:
         raise ModelError(f"no {prefix}N devices in lna_core")
-    return len(names), width(devices[names[0]])
+    first = devices[names[0]]
+    for name in names[1:]:
+        if pins(devices[name]) != pins(first) or width(devices[name]) != width(first):
+            raise ModelError(f"{name} differs from {names[0]} in its pins or width")
+    return len(names), width(first), pins(first)
 
 
-def coil(name):
-    """L of one of hualna's coils (XLG, XLS, XLD) from cells/hualna.spice."""
-    text = open(os.path.join(ROOT, "cells", "hualna.spice")).read()
-    match = re.search(r"^%s\s.*\bL=(\S+)" % name, text, re.I | re.M)
-    if not match:
-        raise ModelError(f"cells/hualna.spice has no {name} with L=")
-    value = match.group(1).lower()
-    return float(value[:-1]) * {"n": 1e-9, "p": 1e-12, "u": 1e-6}[value[-1]] \
-        if value[-1] in "npu" else float(value)
+def group(devices, name):
+    """Count, width and pins of one device group: a lone instance, or units."""
+    if name in devices:
+        return 1, width(devices[name]), pins(devices[name])
+    return units(devices, name)
+
+
+def coil(name, top=None):
+    """L of one of hualna's coils from the top level (cells/hualna.spice), checked against
+    the nodes by which model/network.spice places it."""
+    top = top or os.path.join(ROOT, "cells", "hualna.spice")
+    found = [ln.split() for ln in open(top).read().splitlines()
+             if ln.split()[:1] and ln.split()[0].upper() == name.upper()]
+    if len(found) != 1:
+        raise ModelError(f"{top} has {len(found)} instances named {name}, not one")
+    words = found[0]
+    nodes = tuple(w.upper() for w in words[1:3])
+    if nodes != COILS[name.upper()]:
+        raise ModelError(f"{top}: {name} joins {' '.join(nodes)}, the model network places it "
+                         f"on {' '.join(COILS[name.upper()])}")
+    values = [w.split("=", 1)[1] for w in words[3:] if w.lower().startswith("l=")]
+    if len(values) != 1:
+        raise ModelError(f"{top}: {name} has no L=")
+    value = values[0].lower()
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(value[-1])
+    try:
+        return float(value[:-1]) * scale if scale else float(value)
+    except ValueError:
+        raise ModelError(f"{top}: {name}'s L={values[0]} is not a number") from None
 
 
 def sweep(folder, name, *nodes):
@@ -161,65 +211,91 @@ def half_span(v, v0):
     return min(v0 - v.min(), v.max() - v0)
 
 
+# the fit run's sweep files, one a device: model/fit.spice sweeps its gate against its drain
+SWEEP_NODES = ("v(xdut.g)", "v(xdut.s)", "v(xdut.ga)", "v(xdut.sa)", "v(xdut.xls.m)",
+               "v(xdut.xlsa.m)", "v(vssm)", "v(xdut.xcore.x)", "v(rfout)", "v(xdut.casg)",
+               "i(vcx)")
+
+
+def sweep_currents(folder, name, op):
+    """Node voltages of one sweep, and the drain currents of Mmain, Maux and Mcas."""
+    nodes = dict(zip(SWEEP_NODES, sweep(folder, name, *SWEEP_NODES)))
+    # Mmain's current crosses XLS, and XLSA carries Maux's, Mmain's and the DC devices'
+    i_main = (nodes["v(xdut.xls.m)"] - nodes["v(xdut.sa)"]) / op["r_ls"]
+    i_dc = (op["vlsa0"] - op["vss0"]) / op["r_lsa"] - op["ic_id"]
+    i_aux = (nodes["v(xdut.xlsa.m)"] - nodes["v(vssm)"]) / op["r_lsa"] - i_main - i_dc
+    # Mcas feeds both drains and the clamp on X
+    i_cas = i_main + i_aux + nodes["i(vcx)"]
+    return nodes, {"main": i_main, "aux": i_aux, "cas": i_cas}
+
+
+def device_voltages(dev, nodes, op):
+    """Gate, drain and bulk voltages of one device about the operating point."""
+    gate, source = {"main": ("v(xdut.g)", "v(xdut.s)"), "aux": ("v(xdut.ga)", "v(xdut.sa)"),
+                    "cas": ("v(xdut.casg)", "v(xdut.xcore.x)")}[dev]
+    drain = "v(rfout)" if dev == "cas" else "v(xdut.xcore.x)"
+    at = {"v(xdut.g)": op["vg0"], "v(xdut.s)": op["vs0"], "v(xdut.ga)": op["vga0"],
+          "v(xdut.sa)": op["vsa0"], "v(xdut.casg)": op["vcasg0"], "v(xdut.xcore.x)": op["vx0"],
+          "v(rfout)": op["vo0"], "v(vssm)": op["vss0"]}
+    rel = lambda a, b: (nodes[a] - nodes[b]) - (at[a] - at[b])  # noqa: E731
+    return rel(gate, source), rel(drain, source), rel("v(vssm)", source)
+
+
 def fit_devices(folder, op):
-    """Cubic fits of Mmain and Maux over the two-tone swing (model/fit.spice) and over four
-    times that, for P1dB."""
-    vgs0 = op["vg0"] - op["vs0"]
-    vga0 = op["vga0"] - op["vss0"]
+    """Polynomials of Mmain, Maux and Mcas in their gate and drain voltages, over the
+    two-tone swing (model/fit.spice) and over four times that, for P1dB."""
     fits = {}
-    i_main0 = None
     for tag, suffix in (("tone", ""), ("wide", "_wide")):
-        g, s, m, vss = sweep(folder, f"fit_main{suffix}.dat",
-                             "v(xdut.g)", "v(xdut.s)", "v(xdut.xls.m)", "v(vssm)")
-        vgs, i_main = g - s, (m - vss) / op["r_ls"]
-        if i_main0 is None:
-            i_main0 = float(np.interp(vgs0, vgs, i_main))
-        ga, vss, i_cx = sweep(folder, f"fit_aux{suffix}.dat", "v(xdut.ga)", "v(vssm)", "i(vcx)")
-        vga = ga - vss
-        # Maux's current: Mcas's less Mmain's at the bias, and the clamp on X takes the rest
-        i_aux = op["ic_id"] - i_main0 - (i_cx - np.interp(vga0, vga, i_cx))
-        w_main, w_aux = half_span(vgs, vgs0), half_span(vga, vga0)
-        fits[tag] = {"main": cubic_fit(vgs, i_main, vgs0, w_main),
-                     "aux": cubic_fit(vga, i_aux, vga0, w_aux),
-                     "w_main": w_main, "w_aux": w_aux}
+        fits[tag] = {}
+        for dev in ("main", "aux", "cas"):
+            nodes, currents = sweep_currents(folder, f"fit_{dev}{suffix}.dat", op)
+            v, u, w = device_voltages(dev, nodes, op)
+            # The model carries each bulk linearly, so its share leaves the fit.
+            i = currents[dev] - op[f"n_{dev}"] * op[f"{GROUPS[dev][0]}_gmb"] * w
+            w_v, w_u = half_span(v, 0.0), half_span(u, 0.0)
+            fits[tag][dev] = poly2_fit(v, u, i, w_v, w_u)
+            fits[tag][f"w_{dev}"] = (w_v, w_u)
     return fits
 
 
-def core_model(netlist, op, over):
-    """lna_core_model: the polynomial devices with their capacitances, and the core's
-    extracted wiring capacitors."""
+def core_model(netlist, op, over, aux_on=True):
+    """lna_core_model: the polynomial devices with their capacitances, the DC devices' currents
+    and capacitances, and the core's extracted wiring capacitors. With the aux off, Maux's
+    capacitances are those with its gate at VSS."""
     ports, devices, others = core_cell(netlist)
-    n_main, w_main = units(devices, "xmm")
-    n_aux, w_aux = units(devices, "xma")
-    w_cas = width(devices["xmc"])
-    x = devices["xmm1"].split()[1]
-    c = {
-        "main_gs": n_main * (-op["im_cgs"] + over["main"]["cgso"] * w_main),
-        "main_gd": n_main * (-op["im_cgd"] + over["main"]["cgdo"] * w_main),
-        "main_gb": n_main * -op["im_cgb"],
-        "main_db": n_main * op["im_cbd"],
-        "main_sb": n_main * op["im_cbs"],
-        "aux_gs": n_aux * (-op["ia_cgs"] - op["ia_cgb"] + over["aux"]["cgso"] * w_aux),
-        "aux_gd": n_aux * (-op["ia_cgd"] + over["aux"]["cgdo"] * w_aux),
-        "aux_db": n_aux * op["ia_cbd"],
-        "cas_gs": -op["ic_cgs"] + over["cas"]["cgso"] * w_cas,
-        "cas_gd": -op["ic_cgd"] + over["cas"]["cgdo"] * w_cas,
-        "cas_sb": op["ic_cbs"],
-        "cas_db": op["ic_cbd"],
-    }
-    for name, value in c.items():
-        if not value >= 0:
-            raise ModelError(f"capacitance {name} = {value:g} F is negative")
-    nodes = {"main": (x, "G", "S"), "aux": (x, "GA", "VSS"), "cas": ("RFOUT", "CASG", x)}
-    caps = {"main_gs": ("G", "S"), "main_gd": ("G", x), "main_gb": ("G", "VSS"),
-            "main_db": (x, "VSS"), "main_sb": ("S", "VSS"), "aux_gs": ("GA", "VSS"),
-            "aux_gd": ("GA", x), "aux_db": (x, "VSS"), "cas_gs": ("CASG", x),
-            "cas_gd": ("CASG", "RFOUT"), "cas_sb": (x, "VSS"), "cas_db": ("RFOUT", "VSS")}
+    groups = {tag: group(devices, name) for tag, (_, name) in GROUPS.items()}
+
+    # check the polynomial devices against the pins the fit reads
+    x = groups["main"][2][0]
+    fitted = {"main": (x, "G", "S", "VSS"), "aux": (x, "GA", "SA", "VSS"),
+              "cas": ("RFOUT", "CASG", x, "VSS")}
+    for tag, expect in fitted.items():
+        if groups[tag][2] != expect:
+            raise ModelError(f"{tag} sits on {' '.join(groups[tag][2])}, the fit reads it on "
+                             f"{' '.join(expect)}")
+
+    # write each group's capacitances, scaled by its unit count
     lines = [".subckt lna_core_model " + " ".join(ports)]
-    for dev, (dn, gn, sn) in nodes.items():
-        lines.append(f"N{dev} {dn} {gn} {sn} VSS {dev}")
-    for name, (a, b) in caps.items():
-        lines.append(f"C{name} {a} {b} {c[name]:.6g}")
+    for tag, (n, w, (d, g, s, b)) in groups.items():
+        pre = GROUPS[tag][0] if aux_on or tag != "aux" else "iaoff"
+        caps = {"gs": (g, s, n * (-op[f"{pre}_cgs"] + over[tag]["cgso"] * w)),
+                "gd": (g, d, n * (-op[f"{pre}_cgd"] + over[tag]["cgdo"] * w)),
+                "gb": (g, b, n * -op[f"{pre}_cgb"]),
+                "db": (d, b, n * op[f"{pre}_cbd"]),
+                "sb": (s, b, n * op[f"{pre}_cbs"])}
+        for kind, (a, c, value) in caps.items():
+            # skip a charge that joins a node to itself or two held nodes
+            if a == c or {a, c} <= HELD:
+                continue
+            if not value >= 0:
+                raise ModelError(f"capacitance {tag}_{kind} = {value:g} F is negative")
+            lines.append(f"C{tag}_{kind} {a} {c} {value:.6g}")
+        if tag in ("main", "aux", "cas"):
+            lines.append(f"N{tag} {d} {g} {s} {b} {tag}")
+        elif d != s:
+            lines.append(f"I{tag} {d} {s} {n * op[f'{pre}_id']:.6g}")
+
+    # copy the extracted wiring
     inner = set()
     for line in others:
         if line[0] not in "cC":
@@ -233,26 +309,30 @@ def core_model(netlist, op, over):
     return "\n".join(lines) + "\n"
 
 
+POLY_TERMS = ("i0", "k1", "k2", "k3", "gds", "k11", "k02", "k21", "k12", "k03")
+SECOND_ORDER = ("k2", "k11", "k02")
+
+
 def model_cards(op, fits, aux_on=True, k2_on=True):
-    """.model lines of the three devices about the operating point."""
-    main, aux = fits["main"], fits["aux"]
-    if not k2_on:
-        main, aux = main._replace(k2=0.0), aux._replace(k2=0.0)
+    """.model lines of the three devices about the operating point. With the aux off, Maux
+    carries no current at all, as with VB_AUX at VSS in the transistors' run; with k2_on
+    false, every device's second-order terms are zero."""
     n = lambda v: f"{v:.9g}"  # noqa: E731
-    vgs0, vga0 = op["vg0"] - op["vs0"], op["vga0"] - op["vss0"]
-    k_aux = (aux.k1, aux.k2, aux.k3) if aux_on else (0.0, 0.0, 0.0)
-    cards = [
-        f".model main hualna_gm i0={n(main.i0)} k1={n(main.k1)} k2={n(main.k2)} "
-        f"k3={n(main.k3)} gds={n(op['n_main'] * op['im_gds'])} "
-        f"gmb={n(op['n_main'] * op['im_gmb'])} vgs0={n(vgs0)} "
-        f"vds0={n(op['vx0'] - op['vs0'])} vbs0={n(op['vss0'] - op['vs0'])}",
-        f".model aux hualna_gm i0={n(aux.i0)} k1={n(k_aux[0])} k2={n(k_aux[1])} "
-        f"k3={n(k_aux[2])} gds={n(op['n_aux'] * op['ia_gds'])} vgs0={n(vga0)} "
-        f"vds0={n(op['vx0'] - op['vss0'])}",
-        f".model cas hualna_gm i0={n(op['ic_id'])} k1={n(op['ic_gm'] + op['ic_gmb'])} "
-        f"gds={n(op['ic_gds'])} vgs0={n(op['vcasg0'] - op['vx0'])} "
-        f"vds0={n(op['vo0'] - op['vx0'])}",
-    ]
+    bias = {"main": (op["vg0"] - op["vs0"], op["vx0"] - op["vs0"], op["vss0"] - op["vs0"]),
+            "aux": (op["vga0"] - op["vsa0"], op["vx0"] - op["vsa0"], op["vss0"] - op["vsa0"]),
+            "cas": (op["vcasg0"] - op["vx0"], op["vo0"] - op["vx0"], op["vss0"] - op["vx0"])}
+    cards = []
+    for dev in ("main", "aux", "cas"):
+        terms = fits[dev]._asdict()
+        gmb = op[f"n_{dev}"] * op[f"{GROUPS[dev][0]}_gmb"]
+        if not k2_on:
+            terms.update({k: 0.0 for k in SECOND_ORDER})
+        if dev == "aux" and not aux_on:
+            terms, gmb = {k: 0.0 for k in terms}, 0.0
+        vgs0, vds0, vbs0 = bias[dev]
+        poly = " ".join(f"{k}={n(terms[k])}" for k in POLY_TERMS)
+        cards.append(f".model {dev} hualna_gm {poly} gmb={n(gmb)} vgs0={n(vgs0)} "
+                     f"vds0={n(vds0)} vbs0={n(vbs0)}")
     return "\n".join(cards) + "\n"
 
 
@@ -260,10 +340,20 @@ def network_params(op):
     r_load = 1.0 / sum(1.0 / op[f"r_l{k}"] for k in range(1, 5))
     values = {"c_in": op["c_in"], "r_in": op["r_in"], "c_gsx": op["c_gsx"],
               "c_aux": op["c_aux"], "r_bm": op["r_bm"], "r_ba": op["r_ba"], "r_load": r_load,
+              "c_casg": op["c_casg"], "r_casg": op["r_casg"],
               "v_bm": op["vbm0"] - op["vss0"], "v_ba": op["vba0"] - op["vss0"],
               "v_casg": op["vcasg0"] - op["vss0"], "l_g": coil("XLG"), "l_s": coil("XLS"),
-              "l_d": coil("XLD"), "vdd": op["vdd0"] - op["vss0"]}
+              "l_sa": coil("XLSA"), "l_d": coil("XLD"), "vdd": op["vdd0"] - op["vss0"]}
     return "".join(f".param {k} = {v:.9g}\n" for k, v in values.items())
+
+
+def nodesets(op):
+    """Start the model's operating point at the transistors' own, because a polynomial far
+    outside its fit has other roots (X near VDD, for one)."""
+    nodes = {"xdut.g": "vg0", "xdut.s": "vs0", "xdut.ga": "vga0", "xdut.sa": "vsa0",
+             "xdut.xcore.x": "vx0", "rfout": "vo0"}
+    return "".join(f".nodeset v({node})={op[key] - op['vss0']:.9g}\n"
+                   for node, key in nodes.items())
 
 
 def model_deck(title, osdi, op, fits, core, source, analysis, aux_on=True, k2_on=True):
@@ -276,7 +366,7 @@ Vdd VDD 0 {{vdd}}
 Rs src2 RFIN {R_SOURCE:g}
 Cload RFOUT 0 150f
 XDUT RFIN RFOUT VDD 0 hualna_model
-.control
+{nodesets(op)}.control
 pre_osdi {osdi}
 option reltol=1e-6 abstol=1e-13 vntol=1e-8
 set wr_singlescale
@@ -378,14 +468,20 @@ def compile_model(folder):
 
 def operating_point(folder, netlist):
     op = printed(os.path.join(folder, "fit_op.txt"))
-    need = ("vg0", "vs0", "vga0", "vx0", "vo0", "vss0", "vdd0", "vbm0", "vba0", "vcasg0",
-            "ic_id", "c_in", "r_l4", "r_ls")
+    need = ["vg0", "vs0", "vga0", "vsa0", "vx0", "vo0", "vss0", "vdd0", "vbm0", "vba0",
+            "vcasg0", "vlsa0", "im_gmb", "ia_gmb", "ic_id", "ic_gmb", "rep_id", "mir_id",
+            "c_in", "c_gsx", "c_aux", "c_casg", "r_in", "r_bm", "r_ba", "r_l1", "r_l2", "r_l3",
+            "r_l4", "r_ls", "r_lsa", "r_casg"]
+    # Maux's charges come twice: at its bias, and with its gate at VSS for the aux-off run
+    prefixes = [pre for pre, _ in GROUPS.values()] + ["iaoff"]
+    need += [f"{pre}_{cap}" for pre in prefixes for cap in ("cgs", "cgd", "cgb", "cbd", "cbs")]
     missing = [k for k in need if k not in op]
     if missing:
         raise ModelError(f"fit_op.txt lacks {', '.join(missing)}")
     _, devices, _ = core_cell(netlist)
-    op["n_main"], _ = units(devices, "xmm")
-    op["n_aux"], _ = units(devices, "xma")
+    op["n_main"] = units(devices, GROUPS["main"][1])[0]
+    op["n_aux"] = units(devices, GROUPS["aux"][1])[0]
+    op["n_cas"] = group(devices, GROUPS["cas"][1])[0]
     return op
 
 
@@ -393,15 +489,16 @@ def model_figures(folder, netlist, p1db=True):
     """Fits from the fit run's files in the folder, then the model's runs; the figures."""
     op = operating_point(folder, netlist)
     drive = printed(os.path.join(folder, "fit_ac.txt"))
-    if not {"a_main", "a_aux", "a_gain"} <= set(drive):
-        raise ModelError("fit_ac.txt lacks the gate drives")
+    if "a_gain" not in drive:
+        raise ModelError("fit_ac.txt lacks the gain")
     over = {dev: overlaps(os.path.join(folder, f"fit_overlap_{dev}.txt"))
-            for dev in ("main", "aux", "cas")}
+            for dev in GROUPS}
     fits = fit_devices(folder, op)
     core = core_model(netlist, op, over)
     osdi = compile_model(folder)
     on = two_tone(folder, osdi, op, fits["tone"], core, True, "model_on")
-    off = two_tone(folder, osdi, op, fits["tone"], core, False, "model_off")
+    off = two_tone(folder, osdi, op, fits["tone"], core_model(netlist, op, over, aux_on=False),
+                   False, "model_off")
     no_k2 = two_tone(folder, osdi, op, fits["tone"], core, True, "model_k2_zero", k2_on=False)
     tone = fits["tone"]
     rows = [("iip3_dbm", on["iip3_dbm"]), ("im3_dbc", on["im3_dbc"]),
@@ -409,12 +506,14 @@ def model_figures(folder, netlist, p1db=True):
             ("auxoff_iip3_dbm", off["iip3_dbm"]),
             ("improvement_db", on["iip3_dbm"] - off["iip3_dbm"]),
             ("k2_zero_iip3_dbm", no_k2["iip3_dbm"]),
-            ("tr_gain_db", float(meas.db20(drive["a_gain"]))),
-            ("window_main_mv", tone["w_main"] * 1e3), ("window_aux_mv", tone["w_aux"] * 1e3)]
-    for dev in ("main", "aux"):
+            ("tr_gain_db", float(meas.db20(drive["a_gain"])))]
+    for dev in ("main", "aux", "cas"):
+        w_v, w_u = tone[f"w_{dev}"]
         f = tone[dev]
-        rows += [(f"{dev}_k1_ms", f.k1 * 1e3), (f"{dev}_k2_ma_v2", f.k2 * 1e3),
-                 (f"{dev}_k3_ma_v3", f.k3 * 1e3)]
+        rows += [(f"window_{dev}_mv", w_v * 1e3), (f"window_{dev}_drain_mv", w_u * 1e3),
+                 (f"{dev}_k1_ms", f.k1 * 1e3), (f"{dev}_k2_ma_v2", f.k2 * 1e3),
+                 (f"{dev}_k3_ma_v3", f.k3 * 1e3),
+                 (f"{dev}_k21_ma_v3", f.k21 * 1e3), (f"{dev}_k12_ma_v3", f.k12 * 1e3)]
     if p1db:
         # IIP3 against the tones' power, for the datasheet
         with open(os.path.join(folder, "iip3_pin.txt"), "w") as handle:
@@ -427,7 +526,7 @@ def model_figures(folder, netlist, p1db=True):
         # The polynomial holds only over its fit, so the sweep ends at the fit's edge. With
         # no 1 dB compression below it, no p1db_dbm is printed; the gain's change at the
         # edge is.
-        top = PIN + meas.db20(fits["wide"]["w_main"] / tone["w_main"]) + meas.db20(2.0)
+        top = PIN + meas.db20(fits["wide"]["w_main"][0] / tone["w_main"][0]) + meas.db20(2.0)
         (point, sign), change = compression(folder, osdi, op, fits["wide"], core, top)
         if point is not None and sign < 0:
             rows.append(("p1db_dbm", point))

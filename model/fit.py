@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cubic fit of a device's Ids(Vgs)"""
+"""Polynomial fits of a device's drain current"""
 
 import argparse
 import sys
@@ -51,6 +51,54 @@ def cubic_fit(vgs, ids, v0, window):
     rms = float(np.sqrt(np.mean(resid * resid)))
     return CubicFit(float(c[0]), float(c[1] / window), float(c[2] / window ** 2),
                     float(c[3] / window ** 3), rms)
+
+
+# terms of the two-variable polynomial, (power of v, power of u), in the order of Poly2Fit
+TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (0, 2), (2, 1), (1, 2), (0, 3))
+MIN_GRID_POINTS = 2 * len(TERMS)
+
+
+class Poly2Fit(NamedTuple):
+    i0: float
+    k1: float
+    k2: float
+    k3: float
+    gds: float
+    k11: float
+    k02: float
+    k21: float
+    k12: float
+    k03: float
+    rms: float
+
+
+def poly2_fit(v, u, ids, v_window, u_window):
+    """Least-squares Ids = sum of k_mn v^m u^n over m + n <= 3, v and u the gate and drain
+    voltages about the operating point, over every point given (the sweep is the window).
+
+    The fit is solved on v/v_window and u/u_window for conditioning. Coefficients are in
+    A/V^(m+n).
+    """
+    v, u, ids = (np.asarray(a, dtype=float) for a in (v, u, ids))
+    if not v.shape == u.shape == ids.shape or v.ndim != 1:
+        raise MeasError(f"poly2_fit: v, u and Ids differ in shape: {v.shape}, {u.shape}, "
+                        f"{ids.shape}")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(u)) and np.all(np.isfinite(ids))):
+        raise MeasError("poly2_fit: NaN or infinite value in the sweep")
+    if not (v_window > 0 and u_window > 0):
+        raise MeasError(f"poly2_fit: windows {v_window}, {u_window} V are not both positive")
+    if v.size < MIN_GRID_POINTS:
+        raise MeasError(f"poly2_fit: {v.size} points, at least {MIN_GRID_POINTS} needed")
+    x, y = v / v_window, u / u_window
+    a = np.column_stack([x ** m * y ** n for m, n in TERMS])
+
+    # a sweep that steps one voltage only cannot separate the cross terms
+    if np.linalg.matrix_rank(a) < len(TERMS):
+        raise MeasError("poly2_fit: the sweep does not span both voltages")
+    c, *_ = np.linalg.lstsq(a, ids, rcond=None)
+    resid = ids - a @ c
+    scaled = [value / (v_window ** m * u_window ** n) for value, (m, n) in zip(c, TERMS)]
+    return Poly2Fit(*(float(s) for s in scaled), float(np.sqrt(np.mean(resid * resid))))
 
 
 def main(argv=None):

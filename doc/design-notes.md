@@ -312,24 +312,90 @@ another command is given.
 
 ## The Verilog-A model
 
-47. **How the model is built.** model/hualna.va is one polynomial drain current,
-    i = I0 + K1 v + K2 v^2 + K3 v^3 + gds (vds - vds0) + gmb (vbs - vbs0), v the gate voltage
-    about its bias. Mmain and Maux each get one with their own fitted coefficients, and Mcas one
-    with K2 = K3 = 0. The model network (model/network.spice) is the macro's own: Cin, Rin, Lg,
-    Cgsx, Rbm, Caux, Rba, Ls, Ld and the load resistor at the values the kit gives them at the
-    corner and sample, the coils from cells/hualna.spice, every capacitor of the extracted core,
-    and each device's intrinsic and overlap capacitances and junctions from the operating point.
-    The bias cells are their settled outputs, so Mcas's gate-bulk charge (CASG to VSS) drops
-    out. The res_high_po resistors' own parasitic capacitance to the substrate (a few fF each)
-    is left out. The fit run (model/fit.spice) runs in one ngspice
-    deck with the whole macro, so every device keeps its mismatch draw: the operating point, an
-    AC run that gives each gate's drive per volt of source EMF, then clamps on G, GA, X and
-    RFOUT (1 mohm to sources at the operating point) and DC sweeps of G and of GA. Mmain's
-    current is read from Ls's loss resistor, Maux's from the clamp on X. The two-tone fit spans
-    the peak swing of two -30 dBm tones at each device's own gate (Vgs for Mmain, V(GA) behind
-    the Caux divider for Maux; 64 and 54 mV at tt), and the P1dB fit four times that. The agree
-    bench runs the same fit deck after its two-tones, and its post script runs the model; the
-    model's runs (about 5 s) are not in agree's cpu_s, which ngspice prints.
+47. **How the model is built.** model/hualna.va is one memoryless polynomial drain current per
+    device in its gate voltage v and drain voltage u about the operating point, every term
+    v^m u^n with m + n <= 3 (I0, K1, K2, K3, gds, K11, K02, K21, K12, K03), plus a linear
+    gmb (vbs - vbs0). Mmain, Maux and Mcas each get their own. The drain terms are needed
+    because X swings about as much as the gates and nearly in anti-phase (1.48 V per volt of
+    source EMF at X and at G in the transistors' two-tone at tt), so along the two-tone's path
+    Maux's effective K3 is 152 mA/V^3 against its K3 of 191, and Mmain's -54 against -39.
+    Maux's polynomial sits between X and the tap SA of Ls, so its v is V(GA) - V(SA). Mcas's
+    v is V(CASG) - V(X) and its u is V(RFOUT) - V(X).
+
+    The model network (model/network.spice) is the macro's own: Cin, Rin, Lg, Cgsx, Rbm,
+    Caux, Rba, the two source coils (XLS from S to SA, XLSA from SA to VSS), Ld, the load
+    resistor and Ccasg, at the values the kit gives them at the corner and sample, the coils
+    from cells/hualna.spice, every capacitor of the extracted core, and each device's
+    intrinsic and overlap capacitances and junctions from the operating point. One unit of
+    each device is read at the operating point and multiplied by the unit count in the core's
+    netlist. The bias cells are their settled outputs. CASG sits behind the cascode bias's
+    output resistance (read at 10 kHz in the fit run, 18 kohm at tt) and Ccasg, because it
+    follows X by 6% through Mcas's Cgs (0.090 V per volt of EMF in the model against 0.088 in
+    the transistors). Mrep and Mmir are DC elements: their currents enter SA as DC sources,
+    and their capacitances, with those of the dummies, load SA from the held VREP and
+    VB_MAIN. The res_high_po resistors' own parasitic capacitance to the substrate (a few fF
+    each) is left out. The model's operating point starts from nodesets at the transistors'
+    own, because a cubic far outside its fit has other roots (X near VDD).
+
+    The fit run (model/fit.spice) runs in one ngspice deck with the whole macro, so every
+    device keeps its mismatch draw. It reads the operating point, Maux's charges with GA
+    clamped to VSS, the CASG resistance, and an AC run that gives each gate's and drain's
+    swing per volt of source EMF. Clamps on G, GA, X and RFOUT (1 mohm to sources at the
+    operating point; RFOUT's rides on X's, so its source sets Mcas's Vds) then carry three
+    grids of DC points: G against X for Mmain, GA against X for Maux, and X against
+    V(RFOUT) - V(X) for Mcas. Each grid spans the peak swing of two -30 dBm tones at that
+    device's gate and at its drain, 9 by 9 points, and the P1dB grid four times that, 7 by 7.
+    At tt the windows are 57 and 58 mV for Mmain, 54 and 58 mV for Maux and 56 and 59 mV for
+    Mcas (gate and drain). Mmain's current is read from XLS's loss resistor against SA,
+    Maux's from XLSA's less Mmain's and the DC devices', and Mcas's is both drains' plus the
+    clamp's on X. The bulk's linear share (gmb at the operating point) leaves each current
+    before the least-squares fit, because the model adds it. A gmin of 1e-15 S in the sweeps
+    cuts the Newton iterations at tt by about a third and moves no coefficient. In the aux-off
+    run Maux carries no current and takes its charges with its gate at VSS, as in the
+    transistors' run with VB_AUX pulled to VSS; the K2-zero run zeroes every device's
+    second-order terms (K2, K11, K02). The agree bench runs the same fit deck after its
+    two-tones, and its post script runs the model; the model's runs (about 5 s) are not in
+    agree's cpu_s, which ngspice prints.
+
+    Figures of `signoff sim signoff/hualna.toml agree --corner tt` and of the model bench
+    (`signoff sim signoff/hualna.toml model --corner CORNER --samples 0`), 2026-12-22, working
+    tree on commit db91b6c, trim codes tt 0, ss 2, ff 0; the transistors' are those of
+    runs/trim.md at the same codes:
+
+    | corner | model IIP3 (dBm) | model aux off (dBm) | model improvement (dB) | transistors IIP3 (dBm) | transistors aux off (dBm) | transistors improvement (dB) | model cpu_s |
+    |---|---|---|---|---|---|---|---|
+    | tt | +6.25 | -4.95 | 11.20 | +5.50 | -4.74 | 10.24 | 27 |
+    | ss_cold | -0.92 | -4.76 | 3.84 | +0.61 | -4.63 | 5.24 | 60 |
+    | ss_hot | +4.43 | -4.93 | 9.36 | +2.07 | -4.82 | 6.89 | 23 |
+    | ff_cold | +3.76 | -4.94 | 8.70 | +6.03 | -4.69 | 10.72 | 65 |
+    | ff_hot | +4.64 | -4.13 | 8.77 | +2.40 | -3.94 | 6.34 | 20 |
+
+    agree gives delta_db +0.75 dB at tt. The aux-off IIP3 agrees within 0.3 dB at every
+    corner, and the model's gate, X and RFOUT fundamentals at tt lie within 1.3% of the
+    transistors' (CASG's within 3%). The cancellation does not agree as well, because near
+    full cancellation the residual moves fast with the ratio of the aux's IM3 to the main
+    stage's (aux-on less aux-off IM3 at RFOUT against aux-off): 1.07 at 2 to 3 degrees in the
+    model, 0.91 to 0.92 at 2 to 4 degrees in the transistors (scratch two-tones at tt). Over
+    the corners the model reads high when hot and low when cold. Scratch runs at tt split the
+    ratio error:
+    - The polynomials against the transistors' own conduction current: a transistor two-tone
+      that saved one unit's BSIM4 drain current gives, along the transistors' path, a
+      polynomial IM3 of 1.025 at +4.7 degrees of Maux's and 0.977 at -4.3 degrees of
+      Mmain's. Windows 0.8 and 1.2 times as wide, 13 or 17 points a side and a grid sheared
+      along the path all leave those angles within 0.2 degrees. Driving v with
+      vgs + eta vbs, eta = gmb / gm, brings both to within 0.6% and 0.2 degrees, so the
+      residue is the bulk's own nonlinearity: S and SA swing 0.29 and 0.20 V per volt of EMF
+      in quadrature with the gates.
+    - With that bulk drive in the model, its static currents match the transistors' and its
+      ratio falls to 1.015, but its IIP3 rises to +8.65 dBm at tt (delta +3.15 dB; ss_cold
+      +0.39, ss_hot +4.58, ff_cold +2.73, ff_hot +3.30 dBm). The remaining 10% is then left
+      to the devices' nonlinear charges, which no memoryless polynomial carries: the transistor
+      macro with only Maux replaced by its polynomial and linear capacitances gives a ratio of
+      1.01 against 0.91 and +10.05 dBm, and the bulk term covers only a quarter of that.
+
+    The model therefore keeps the linear bulk term. Note that its agreement at tt is partly a
+    coincidence: its ratio lies about as far above 1 as the transistors' lies below it, so the
+    residuals come out of similar size.
 48. **A DC sweep of the whole macro takes over 60 Newton iterations a point** (scratch decks at
     tt, 2026-12-22: a 21-point sweep of an idle source in the whole macro took 1622 iterations;
     a lone transistor takes 4 a point). Each point
@@ -465,3 +531,117 @@ another command is given.
     cascode, so SK stays at or above 0.45 V at ss, -20 C, 90% of 1.62 V and the sink stays
     saturated. VB_AUX's source resistance is about 5.4 kohm. With EN low the sink is off, which
     also guards against IOFF's leakage at ff 85 C, and VB_AUX = VREP.
+
+## The modified derivative superposition (plan, then its record)
+
+Exploration runs below (2026-12-22) use the extracted core's wiring capacitors with each
+device's units merged into one multiplied instance, the real bias_beta, an ideal VB_AUX and the
+agree bench's two-tone settings (4 ps, 45 ns settling, one 100 ns beat). The aux's IM3 is the
+complex difference of the aux-on and aux-off IM3 at RFOUT, referred to the phase of the tones
+cubed; "ratio" is its size against the aux-off IM3 and "angle" its angle from anti-phase.
+
+60. **Why the cancellation stopped near 5 dB.** At tt with the landed circuit (Maux 32 units on
+    VSS, Caux 1 pF) the ratio peaks at 0.83 at VB_AUX 0.70 V and the angle is 16 to 21 degrees
+    (lower sideband) and 13 to 17 (upper): 5.1 dB of improvement at best. Three causes:
+    - Phase. Mmain's Vgs lags V(G) by 9.6 degrees through Ls, V(GA) leads it by 1 degree, so
+      Maux's IM3 leads the main stage's by about 19 degrees.
+    - Size. Caux's divider passes 0.84 of V(G) to GA, 0.59 once cubed, and Maux sits on the top
+      of its K3 (a lone unit's fitted K3 peaks at VGS 0.72 V at tt, 5.1 mA/V^3, and moves
+      0.5%/mV at 0.69 V), so no bias reaches a ratio of 1 and the trim has no authority.
+    - Second order. The sidebands' angles differ by 4 to 5 degrees, the mark of products at
+      f2 - f1 remixing.
+61. **Candidates weighed** (exploration, tt; improvement at the best of a VB_AUX sweep):
+    - A lag in the aux's gate drive (a resistor between Caux and GA): 80 to 160 ohm brings the
+      angle to 0 to 5 degrees, but the resistor and GA's capacitance load G. At 100 ohm with a
+      4 pF Caux, the gain falls from 17.1 to 14.3 dB and NF rises from 2.87 to 3.90 dB (.ac and
+      .noise at tt). Rejected.
+    - A lead in the aux's gate drive needs about 240 ohm from GA to AC ground next to a 4 pF
+      Caux: the same loading, three times over. Rejected by hand.
+    - A lag in the aux's drain (150 to 300 ohm from Maux's drain to X): the sidebands split
+      (upper -13 to -43 degrees) and the improvement falls to 3.6 dB. Rejected.
+    - The aux's source on a tap of Ls (the modified method of Aparin and Larson, "Modified
+      derivative superposition method for linearizing FET low-noise amplifiers", IEEE
+      Transactions on Microwave Theory and Techniques, 2005), with Caux 4 pF so that GA sees
+      0.955 of V(G): the tap at 0.6 of Ls from VSS gives angles of 1 to 4 degrees (lower) and
+      0 to 1 (upper), ratio 0.92, 10.4 dB at 0.70 V. Taps at 0.5 and 0.7 give 10.3 and 9.8 dB.
+      The tap costs no noise: Maux's source current is tiny, and the coil is lossless but for
+      its Q.
+    - Caux 4 pF alone (source on VSS) reaches ratio 1.0 to 1.25 but keeps 13 to 17 degrees: 6.0
+      dB.
+62. **The aux's size against temperature.** With the tap, 32 Maux units reach a ratio of 0.92 at
+    27 C but only 0.78 at 85 C (tt) and 0.77 (ss), because the top of K3 falls about as T^-2.5:
+    7.2 dB at best when hot. 40 units give 13.3 dB at tt (27 C, 0.70 V), 8.9 at 85 C and 8.6 at
+    ss 85 C. At -20 C the aux then over-cancels (ratio up to 1.6 at ff), and the best bias lies
+    on K3's rising flank (tt 0.665 V, ff 0.62 V) or past its top (tt 0.76 V, ff 0.745 V).
+63. **The plan.**
+    - lna_core: Maux 40 units and Mrep 24, so that the replica runs at 5.2 uA/um and VREP rises
+      17 mV (the best biases above lie 0 to 100 mV below VREP, where the old replica needed up
+      to 20 mV above it). Maux, Mrep, Mmir and the array's dummies source on a new port SA: the
+      array's second source track carries SA, and the replica then shares Maux's source node.
+    - hualna: Ls in two coils, 0.24 nH from S to SA and 0.36 nH from SA to VSS (tap at 0.6).
+    - lna_network: Caux 4 pF; the match retuned for the larger aux (Cgsx 78 fF, Lg 10.8 nH: S11
+      -16.9 dB worst over the band, gain 16.5 to 16.9 dB, NF 2.79 dB at tt in exploration).
+    - bias_aux: the offset from VREP becomes 5 fixed units plus 3 units a code, 19 to 99 mV at
+      tt in 11.4 mV steps, so the eight codes span the processes' best biases (tt about 27 mV
+      below VREP, ss 36 to 46, ff 38 hot and 96 cold).
+    - Temperature. The generator's VB_AUX falls 0.46 mV/K (VREP -0.35 at PTAT current, the PTAT
+      offset -0.1). At ss the best bias falls about as fast (cold and hot want offsets of 16 to
+      46 and 46 mV), but at ff the cold corner wants 58 mV more offset than the hot one, because
+      the aux's excess of K3 at -20 C moves its rising-flank crossing down. A VB_AUX flat over
+      temperature (Maux at a fixed gate voltage near the point where its K3 does not move with
+      temperature, 0.68 to 0.70 V at tt) would put the ff optima within about 2.5 codes; it
+      needs a reference that the bias cells do not have yet, and is not part of this change.
+      Each process gets the code that maximises the worse of its two corners, as before.
+64. **What was built, and the trim's three settings.** The plan was built as item 63 says, with
+    the replica current and the string's fixed part changed by the trim searches below (`make
+    trim`, extracted core, 2026-12-22, each in a copy of the working tree of that day):
+    - First setting: I_REP 400 uA (the plan's 500 uA gave 5.04 mW at tt, supply), 5 fixed units
+      and 3 a code. Codes 0 (tt), 3 (ss), 0 (ff); tt +5.54 dBm and 10.3 dB; ss_cold +0.63 dBm
+      and 5.2 dB; ss_hot best at code 0 with 7.9 dB; ff_hot best at code 0 with 6.3 dB. tt,
+      ss_hot and ff_hot wanted less offset than code 0 gives.
+    - Second setting, kept: I_REP 250 uA (2.6 uA/um in the replica, near Maux's density, and
+      0.27 mW less) and no fixed units, so code 0 is VREP itself. VREP fell by about 19 mV
+      with the current, so code 0 landed where the first setting's code 0 was: codes 0 (tt), 2
+      (ss), 0 (ff), runs/trim.md. The hot corners still peak at code 0 (item 65).
+    - Third attempt, at the cause of ss_cold's shortfall (exploration at ss, -20 C, 1.62 V):
+      the aux's IM3 is 19 degrees off anti-phase with the kit's high-resistance corner and 5
+      degrees with its low one (cap corner swapped: 19.2 against 4.9 degrees at 0.72 V). The
+      beta multiplier sets Mmain's gm as 1/R, so at ss_cold Mmain carries 1.33 mA against 1.80
+      at tt, its degeneration phase shrinks, and the tap, set for tt, over-corrects. Rba or Rbm
+      at 5 kohm and Cvba and Cvbm at 10 pF left the angle within 1.5 degrees of where it was, so
+      the gates' baseband impedance is not the cause. A main bias that does not follow the
+      resistor corner would mend it; it is a bias_beta redesign and is not part of this change.
+65. **The result on transistors** (runs/trim.md, extracted core, 2026-12-22). At the recorded
+    codes:
+
+    | corner | code | IIP3 (dBm) | aux off (dBm) | improvement (dB) | IIP3 over the 8 codes (dB) |
+    |---|---|---|---|---|---|
+    | tt | 0 | +5.50 | -4.74 | 10.24 | 6.69 |
+    | ss_cold | 2 | +0.61 | -4.63 | 5.23 | 1.58 |
+    | ss_hot | 2 | +2.07 | -4.82 | 6.90 | 4.94 |
+    | ff_cold | 0 | +6.03 | -4.69 | 10.73 | 6.73 |
+    | ff_hot | 0 | +2.40 | -3.94 | 6.34 | 3.53 |
+
+    The trim now moves IIP3 by 3.5 to 6.7 dB over its range except at ss_cold (1.6 dB, flat
+    for codes 0 to 4 because the cancellation there is phase-limited), and each process's cold
+    and hot optimum lie within 2 codes (ss: 2 and 0; ff: 1 and 0), where they lay 7 codes apart
+    before. The hot corners are best at code 0, the top of the range: with a PTAT replica
+    current Maux's K3 falls about as T^-2.5 at a fixed share of it, and the hot corners would
+    gain 1 to 2 dB from a bias that rises with temperature. ss_cold's improvement, 5.2 dB,
+    stays under the 6 dB target (item 64, third attempt). At tt the aux's IM3 is 0.91 of the
+    main stage's and 3.5 and 0.4 degrees off anti-phase (`python3 model/im3_phase.py` on the
+    tt runs of the trim search).
+66. **No loss elsewhere** (`signoff sim signoff/hualna.toml ac noise stab supply startup`, five
+    corners, recorded codes, 2026-12-22): gain 15.40 dB at worst (ss_cold), NF 3.58 dB at worst
+    (ss_hot), S11 -14.5 dB at worst (ss_cold), mu 1.94 and with bond wires 1.59 at worst, power
+    4.58 mW at tt (4.75 mW before), off current 0.31 uA at worst, start-up 177 ns at worst. The
+    slowest new time constant is Caux's charge through Rbm and Rba (4 pF on about 50 kohm,
+    about 200 ns, over the plan's 50 ns rule); the wake-up at tt settles in 189 ns (wake, tt).
+67. **The two-tone over mismatch** (`make mismatch`, runs/mismatch.md, 24 samples at tt,
+    extracted core, code 0, 2026-12-22): worst +1.94 dBm, best +6.71 dBm, mean +5.04 dBm,
+    sigma 1.26 dB, against +5.50 dBm nominal. Deep cancellation spreads the figure four times
+    as widely as before (0.31 dB), because the residual is a small difference. The aux-bias
+    error over the same seeds has a sigma of 3.67 mV and a mean +- 3 sigma of -11.2 to
+    +10.8 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`); the row's
+    bound is now 13.8 mV, the aux bias that costs 1 dB of tt IIP3 at the slope of codes 0 to
+    2 (0.83 dB a code of 11.4 mV), where the old trim's flat curve had given 35.9 mV.
