@@ -515,24 +515,40 @@ def model_figures(folder, netlist, p1db=True):
                  (f"{dev}_k3_ma_v3", f.k3 * 1e3),
                  (f"{dev}_k21_ma_v3", f.k21 * 1e3), (f"{dev}_k12_ma_v3", f.k12 * 1e3)]
     if p1db:
-        # IIP3 against the tones' power, for the datasheet
-        with open(os.path.join(folder, "iip3_pin.txt"), "w") as handle:
-            handle.write("pin_dbm iip3_dbm im3_dbc\n")
-            for pin in IIP3_POWERS:
-                r = on if pin == PIN else two_tone(folder, osdi, op, fits["tone"], core, True,
-                                                    f"model_pin{pin:+.0f}", pin)
-                handle.write(f"{pin:g} {r['iip3_dbm']:.6g} {r['im3_dbc']:.6g}\n")
+        # A power sweep that the polynomial cannot follow (a bias fault drives Maux hard) is
+        # reported as power_sweep_failed with its error in power_sweep.txt, and the two-tone
+        # figures above still stand.
+        try:
+            rows += power_sweeps(folder, osdi, op, fits, core, on)
+        except ModelError as err:
+            with open(os.path.join(folder, "power_sweep.txt"), "w") as handle:
+                handle.write(f"{err}\n")
+            rows.append(("power_sweep_failed", 1.0))
+    return rows
 
-        # The polynomial holds only over its fit, so the sweep ends at the fit's edge. With
-        # no 1 dB compression below it, no p1db_dbm is printed; the gain's change at the
-        # edge is.
-        top = PIN + meas.db20(fits["wide"]["w_main"][0] / tone["w_main"][0]) + meas.db20(2.0)
-        (point, sign), change = compression(folder, osdi, op, fits["wide"], core, top)
-        if point is not None and sign < 0:
-            rows.append(("p1db_dbm", point))
-        elif point is not None:
-            rows.append(("expansion_1db_dbm", point))
-        rows += [("p1db_fit_dbm", top), ("gain_change_db", change)]
+
+def power_sweeps(folder, osdi, op, fits, core, on):
+    """IIP3 against the tones' power and the gain's compression; their figures."""
+    tone = fits["tone"]
+    rows = []
+    # IIP3 against the tones' power, for the datasheet
+    with open(os.path.join(folder, "iip3_pin.txt"), "w") as handle:
+        handle.write("pin_dbm iip3_dbm im3_dbc\n")
+        for pin in IIP3_POWERS:
+            r = on if pin == PIN else two_tone(folder, osdi, op, fits["tone"], core, True,
+                                                f"model_pin{pin:+.0f}", pin)
+            handle.write(f"{pin:g} {r['iip3_dbm']:.6g} {r['im3_dbc']:.6g}\n")
+
+    # The polynomial holds only over its fit, so the sweep ends at the fit's edge. With
+    # no 1 dB compression below it, no p1db_dbm is printed; the gain's change at the
+    # edge is.
+    top = PIN + meas.db20(fits["wide"]["w_main"][0] / tone["w_main"][0]) + meas.db20(2.0)
+    (point, sign), change = compression(folder, osdi, op, fits["wide"], core, top)
+    if point is not None and sign < 0:
+        rows.append(("p1db_dbm", point))
+    elif point is not None:
+        rows.append(("expansion_1db_dbm", point))
+    rows += [("p1db_fit_dbm", top), ("gain_change_db", change)]
     return rows
 
 
