@@ -59,25 +59,26 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 
 ## Results
 
-The technique on transistors, at tt on the extracted core (the agree bench of the run named
-below): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +0.07 dBm at the recorded trim
-code; the same stage with Maux off gives -4.72 dBm. Of the 4.79 dB of improvement, 0.26 dB is
-what Maux's linear gain and its effect on the main gate drive alone give, and 4.53 dB is the
-cancellation itself. The stretch row asks 8 dB; the attempts are in doc/design-notes.md. The
-run's numerical floor, from a linear network on the same time steps, is -141 dBc against an
-IM3 of -60 dBc.
-
-The Verilog-A model (model/hualna.va: a polynomial drain current per device inside the
-macro's own linear network, fitted from DC sweeps of the devices in the whole macro at each
-corner and mismatch sample) gives -0.50 dBm at tt, 0.57 dB below the transistors in the same
-agree run, and -2.09 dBm at its worst corner (ff_cold); over 24 mismatch samples its worst is
--2.05 dBm (the run named below). Its improvement is 2.8 dB at tt, against the transistors' 4.8 dB (design notes
-items 47 to 52). Records of longer runs, all on transistors (schematic core): the trim search
-at every corner (runs/trim.md, 2026-12-22) records codes 1 (tt), 7 (ss) and 0 (ff), with which
-the worst corner gives -1.05 dBm (ss_cold); over 24 fixed-seed mismatch samples at tt
-(runs/mismatch.md) the worst IIP3 is -0.60 dBm with a sigma of 0.31 dB; the aux bias error has
-a sigma of 2.47 mV (auxbias, 24 samples in the run named below). Every block's shortest bench
+The technique on transistors, on the extracted core at the recorded trim codes (runs/trim.md,
+`make trim`, 2026-12-22): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +5.50 dBm
+at tt, 10.24 dB above the same stage with Maux off (-4.74 dBm). The other corners give +0.61
+(ss_cold), +2.07 (ss_hot), +6.03 (ff_cold) and +2.40 dBm (ff_hot), 5.2 to 10.7 dB above their
+aux-off stages. ss_cold stays under the 6 dB target, because the kit's high-resistance corner
+lowers Mmain's gm and turns the aux's IM3 off anti-phase (design notes 64 and 65,
+signoff/pending). The trim moves IIP3 by 3.5 to 6.7 dB over its codes except at ss_cold
+(1.6 dB), and each process's cold and hot optimum lie within 2 codes. Over 24 fixed-seed
+mismatch samples at tt the worst IIP3 is +1.94 dBm, the sigma 1.26 dB (runs/mismatch.md,
+`make mismatch`); the aux bias error has a sigma of 3.67 mV. Every block's shortest bench
 holds its rows at six crossings of devices, passives and supply (runs/crossings.md).
+
+The Verilog-A model (model/hualna.va: a polynomial of gate and drain voltage per device,
+inside the macro's own linear network, fitted from DC sweeps of the devices in the whole macro
+at each corner and mismatch sample) gives +6.25 dBm at tt, 0.75 dB above the transistors in
+the agree bench, and 11.2 dB of improvement (`signoff sim signoff/hualna.toml agree model
+--corner tt`, 2026-12-22, commit e092644). Part of that agreement is luck: the model's aux
+IM3 is 1.07 of the main stage's against the transistors' 0.92, the same distance either side
+of full cancellation, and over the corners the model reads up to 2.4 dB high when hot and low
+when cold (design note 47).
 
 A clean-clone `.ci/run` with an empty HOME took 40 minutes on 8 cores of the development
 machine at commit b8f56ed (2026-12-22), with SIGNOFF PASS on both configurations; its 14743 CPU

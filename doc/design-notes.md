@@ -645,3 +645,16 @@ cubed; "ratio" is its size against the aux-off IM3 and "angle" its angle from an
     +10.8 mV (`signoff sim signoff/hualna.toml auxbias --corner tt --samples 24`); the row's
     bound is now 13.8 mV, the aux bias that costs 1 dB of tt IIP3 at the slope of codes 0 to
     2 (0.83 dB a code of 11.4 mV), where the old trim's flat curve had given 35.9 mV.
+68. **The model on the modified circuit.** Items 48 to 51 describe the model of the first
+    circuit and its figures; item 47 gives its form now. Ported as it was (one variable per
+    device), the model missed the transistors by -5.9 dB at tt, because node X swings about as
+    much as the gates, nearly in anti-phase, and the devices' drain currents depend on it. With
+    the drain-voltage terms it gives +6.25 dBm at tt against the transistors' +5.50 dBm
+    (delta_db +0.75 dB), and over the corners -0.92 (ss_cold), +4.43 (ss_hot), +3.76
+    (ff_cold) and +4.64 dBm (ff_hot), improvement 3.8 to 11.2 dB (`signoff sim
+    signoff/hualna.toml model --corner CORNER --samples 0`, 2026-12-22). Over the 24 samples
+    at tt its worst is +0.18 dBm (sample 17, the transistors' worst die too; `signoff sim
+    signoff/hualna.toml model --corner tt --samples 24`). The aux_bias_net fault now drives
+    the model's power sweep past what the polynomial follows; the bench then reports
+    power_sweep_failed and keeps its two-tone figures, so the fault is caught by the iip3 row
+    (-10.7 dBm at tt).
