@@ -65,36 +65,45 @@ the mismatch run. signoff does not judge them.
 <!-- results -->
 | Row | Limit | Worst | Unit | Corner | Simulated on | Ran at | Status | Run |
 |---|---|---|---|---|---|---|---|---|
-| Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.697 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Noise figure at 2.44 GHz (.noise) | at most 5 | 3.6218 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| S11, worst in band | at most -7 | -12.337 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3, two -30 dBm tones at 2.440 and 2.450 GHz | at least -5 | -2.0891 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3, every mismatch sample | at least -5 | -2.048 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| Wake-up, EN to gain within 1 dB | at most 1000 | 459.02 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Supply current, EN low, 85 C | at most 2 | 0.31405 | uA | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
-| Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.7465 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Model IIP3 less transistor IIP3 | at least -3, at most 3 | -0.56783 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | met on the schematic | S |
-| IIP3, whole circuit on transistors | at least -5 | 0.071292 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Gain after READY, whole circuit in transient | at least 11 | 16.145 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| READY less gain settling time | at least 0 | 1136.1 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Stability mu, 0.1 to 10 GHz | at least 1 | 1.945 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Bias start-up time | at most 500 | 240.71 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.4 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Noise figure at 2.44 GHz (.noise) | at most 5 | 3.5789 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| S11, worst in band | at most -7 | -14.487 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | -0.92081 | dBm | ss_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| IIP3, every mismatch sample | at least -5 | 0.18414 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| Wake-up, EN to gain within 1 dB | at most 1000 | 237.71 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Supply current, EN low, 85 C | at most 2 | 0.31415 | uA | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.583 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| Model IIP3 less transistor IIP3 | at least -3, at most 3 | 0.7473 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | met on the schematic | S |
+| IIP3, whole circuit on transistors | at least -5 | 5.5038 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| Gain after READY, whole circuit in transient | at least 11 | 15.644 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| READY less gain settling time | at least 0 | 1295 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Stability mu, 0.1 to 10 GHz | at least 1 | 1.9401 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Bias start-up time | at most 500 | 176.98 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | Sequencer mismatches against its reference model | at most 0 | 0 |  | tt | logic: RTL and synthesised gates in Icarus | one run, no corner | met | S |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | logic: RTL and synthesised gates in Icarus | one run, no corner | met | S |
 | Sequencer routing violations | at most 0 | 0 |  | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
-| Sequencer setup slack, slow and fast | at least 0 | 18.424 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
-| Sequencer hold slack, slow and fast | at least 0 | 0.1539 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
-| IIP3 less that with Maux off | at least 8 (stretch) | 2.7742 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | missed on the schematic (stretch) | S |
+| Sequencer setup slack, slow and fast | at least 0 | 18.457 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
+| Sequencer hold slack, slow and fast | at least 0 | 0.1452 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
+| IIP3 less that with Maux off | at least 8 (stretch) | 11.202 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | met on the schematic (stretch) | S |
 | Input 1 dB compression point | at least -14 (stretch) | - | dBm | - | - | the 5 corners | not measured (stretch) | S |
-| READY less gain settling, 100 us supply ramp | at least 0 | 3811.2 | ns | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| RFIN DC level, EN low, 85 C | at least -10, at most 10 | -7.1152e-13 | mV | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
-| Stability mu with 1 nH bond wires | at least 1 | 1.552 |  | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Aux bias error from mismatch, mean +- 3 sigma | at least -35.9, at most 35.9 | -7.6569 | mV | tt, 3sigma of 24 samples | lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| IIP3, whole circuit, recorded codes | at least -5 | -1.05 | dBm | ss_cold, code 7 | schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
-| IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 4.79 | dB | tt | lna_core extracted, the rest schematic | tt | printed by agree | S |
-| IIP3, whole circuit, mismatch samples | at least -5 | -0.60 | dBm | tt, sample 17 | schematic | tt, 24 of 24 samples ran | record | M |
+| READY less gain settling, 100 us supply ramp | at least 0 | 4618.2 | ns | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| RFIN DC level, EN low, 85 C | at least -10, at most 10 | -6.8307e-13 | mV | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| Stability mu with 1 nH bond wires | at least 1 | 1.591 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Aux bias error from mismatch, mean +- 3 sigma | at least -13.8, at most 13.8 | -11.21 | mV | tt, 3sigma of 24 samples | lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 3.8409 | dB | ss_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | missed on the schematic | S |
+| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 8 | 10.24 | dB | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 3 | 5.5038 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | -0.92081 | dBm | ss_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | missed on the schematic | S |
+| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.18414 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.5789 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.4 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -14.487 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| supply power with EN high, settled, extracted core | at most 5 | 4.583 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| IIP3, whole circuit, recorded codes | at least -5 | 0.61 | dBm | ss_cold, code 2 | lna_core extracted, the rest schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
+| IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 10.24 | dB | tt | lna_core extracted, the rest schematic | tt | printed by agree | S |
+| IIP3, whole circuit, mismatch samples | at least -5 | 1.94 | dBm | tt, sample 20 | lna_core extracted, the rest schematic | tt, 24 of 24 samples ran | record | M |
 
-Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed; its verdict was SIGNOFF PASS hualna: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 919eadf with uncommitted changes, schematic core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-22, commit eb3db9f, schematic core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
+Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2; its verdict was SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 6704b57 with uncommitted changes, extracted core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-22, commit 6704b57, extracted core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
 <!-- /results -->
 
 ## Curves
@@ -153,13 +162,13 @@ table gives the recorded code of each corner and what it costs against the other
 <!-- trim -->
 | Corner | Recorded code | TRIM2..0 | IIP3 at the code (dBm) | IIP3 over codes 0 to 7 (dBm) | IIP3 with Maux off (dBm) |
 |---|---|---|---|---|---|
-| tt | 1 | 001 | 0.42 | 0.05 to 0.42 | -4.90 |
-| ss_cold | 7 | 111 | -1.05 | -1.82 to -1.05 | -4.75 |
-| ss_hot | 7 | 111 | -0.87 | -0.87 to 0.11 | -5.17 |
-| ff_cold | 0 | 000 | 0.86 | 0.86 to 1.69 | -4.54 |
-| ff_hot | 0 | 000 | 0.62 | -0.20 to 0.62 | -4.07 |
+| tt | 0 | 000 | 5.50 | -1.19 to 5.50 | -4.74 |
+| ss_cold | 2 | 010 | 0.61 | -0.97 to 0.61 | -4.63 |
+| ss_hot | 2 | 010 | 2.07 | -1.86 to 3.08 | -4.82 |
+| ff_cold | 0 | 000 | 6.03 | -0.46 to 6.27 | -4.69 |
+| ff_hot | 0 | 000 | 2.40 | -1.13 to 2.40 | -3.94 |
 
-From the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 919eadf with uncommitted changes, schematic core (runs/trim.md), whose codes trim/codes.spice sets.
+From the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 6704b57 with uncommitted changes, extracted core (runs/trim.md), whose codes trim/codes.spice sets.
 <!-- /trim -->
 
 In run T the cold and hot corners of each process are best within two codes of each other.
@@ -208,26 +217,26 @@ simulation against these runs.
 <!-- bring-up -->
 | Corner | Process | VDD (V) | Temperature (C) | R and C | Main branch (mA) | Bias start (ns) | Gain settled (ns) | READY (ns) | Off current, same at 85 C (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | nominal | 1.781 | 170 | 316 | 1533 | 0.234 |
-| ss_cold | ss | 1.62 | -20 | high R, high C | 1.320 | 212 | 459 | 1595 | 0.207 |
-| ss_hot | ss | 1.62 | 85 | high R, high C | 1.911 | 241 | 430 | 1595 | 0.207 |
-| ff_cold | ff | 1.98 | -20 | low R, low C | 1.686 | 114 | 234 | 1470 | 0.314 |
-| ff_hot | ff | 1.98 | 85 | low R, low C | 2.516 | 144 | 225 | 1470 | 0.314 |
+| tt | tt | 1.8 | 27 | nominal | 1.795 | 114 | 172 | 1470 | 0.233 |
+| ss_cold | ss | 1.62 | -20 | high R, high C | 1.331 | 148 | 238 | 1533 | 0.209 |
+| ss_hot | ss | 1.62 | 85 | high R, high C | 1.927 | 177 | 238 | 1533 | 0.209 |
+| ff_cold | ff | 1.98 | -20 | low R, low C | 1.700 | 70 | 123 | 1439 | 0.314 |
+| ff_hot | ff | 1.98 | 85 | low R, low C | 2.540 | 96 | 131 | 1439 | 0.314 |
 
 | Net at tt, EN high | DC level (V) |
 |---|---|
 | VDD | 1.800 |
-| RFOUT | 1.754 |
-| VB_MAIN (and G) | 0.842 |
+| RFOUT | 1.751 |
+| VB_MAIN (and G) | 0.844 |
 | S (Mmain's source) | 0.002 |
-| VREP | 0.711 |
-| VB_AUX (and GA) | 0.680 |
+| VREP | 0.694 |
+| VB_AUX (and GA) | 0.694 |
 | CASG | 1.340 |
 | POK | 1.800 |
 
-At tt the macro draws 2.64 mA (4.75 mW at 1.8 V, supply bench), of which 1.78 mA is the main branch.
+At tt the macro draws 2.55 mA (4.58 mW at 1.8 V, supply bench), of which 1.80 mA is the main branch.
 
-All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
+All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
 <!-- /bring-up -->
 
 ## Package and board
@@ -239,13 +248,13 @@ Ls. The table gives the bond-wire case that the ac and stab benches run at each 
 <!-- package -->
 | Corner | Gain, least in band (dB) | S11, worst in band (dB) | mu, 0.1 to 10 GHz |
 |---|---|---|---|
-| tt | 19.20 | -7.70 | 1.62 |
-| ss_cold | 19.41 | -9.70 | 1.65 |
-| ss_hot | 19.99 | -9.39 | 1.57 |
-| ff_cold | 17.36 | -5.89 | 1.58 |
-| ff_hot | 17.92 | -5.58 | 1.55 |
+| tt | 19.13 | -8.96 | 1.65 |
+| ss_cold | 18.85 | -10.58 | 1.68 |
+| ss_hot | 19.43 | -10.23 | 1.59 |
+| ff_cold | 17.90 | -7.37 | 1.64 |
+| ff_hot | 18.44 | -7.09 | 1.61 |
 
-From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 07:17 UTC, commit b8f56ed: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 is above the bare macro's limit of -7 dB at ff_cold and ff_hot.
+From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 stays within the bare macro's limit of -7 dB.
 <!-- /package -->
 
 ## Noise
