@@ -6,7 +6,10 @@ landing (H1 to H8) found, with the failing case, its severity, the fix or the re
 and the run or test that covers it. Severity: *high* breaks a binding row or a check, *medium*
 breaks a figure or a budget the rows depend on, *low* costs margin or cost. Figures come from
 the runs named in the last column; runs/signoff.md records the sign-off run (command, date,
-commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
+commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run. The figures of R1 to H8
+are those of the first circuit (Maux's source on VSS), from the clean-clone run at commit
+b8f56ed unless a row names another run; the circuit now built is the modified one of M1 to M7,
+whose sign-off run is the clean-clone run at commit 5fa00c2 (runs/signoff.md).
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +110,7 @@ commit), runs/trim.md the trim search and runs/mismatch.md the mismatch run.
        phase-limited (Mmain's drive lags V(G) through Ls, Maux's does not). The stretch row
        keeps its three recorded attempts; a phase correction comes after the specification
        is built
-     - runs/trim.md, every code at every corner. IIP3 moves 0.37 dB over the codes at tt and at most 0.98 dB at another corner. Open as stated; the stretch row stays on pending
+     - runs/trim.md, every code at every corner. First circuit: IIP3 moved 0.37 dB over the codes at tt and at most 0.98 dB at another corner. The modified circuit (M1 to M7) moves it 3.5 to 6.7 dB except at ss_cold (1.6 dB), and the model's improvement at tt is 11.2 dB, so the stretch row is met (clean-clone run at 5fa00c2, runs/signoff.md). Closed but for ss_cold (M1)
    * - H3
      - An ideal supply hides a supply resonance: with 1 nH and 0.1 ohm bond wires on VDD and
        VSS, mu fell to -1.5 near 1.2 GHz (Cdec with the two wires)
