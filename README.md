@@ -29,9 +29,9 @@ script, and every bench simulates its extraction. The wake sequencer is SystemVe
         │           VB_MAIN ── Mmir (1:48)       VB_AUX = VREP − I_OFF·R_off(TRIM)
         │                                              VREP ── Mrep (24 units, beside Maux)
         └── bias_beta: weak-inversion beta multiplier (PTAT), DC start-up, I_MAIN 48 µA,
-            I_REP 400 µA, I_OFF 10 µA, CASG, POK (bias and supply good)
-            bias_aux: 26-unit res_high_po string, 3-bit trim decoded by nfet switches,
-            19 mV + 11.4 mV/code at tt
+            I_REP 250 µA, I_OFF 10 µA, CASG, POK (bias and supply good)
+            bias_aux: 21-unit res_high_po string, 3-bit trim decoded by nfet switches,
+            11.4 mV/code below VREP at tt
  EN ──── power-down of every bias; VB_MAIN, VB_AUX, CASG pulled to VSS
  EN, POK, CLK ── wake_seq: clock gate (run and not READY), 2-flop synchroniser, count 40 → READY
 ```
