@@ -28,8 +28,8 @@ XMm22 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 XMm23 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Maux: 160 um, 40 units for a K3 that still reaches the main stage's at 85 C;
-* about 2.4 uA/um at tt, source on the tap SA of Ls
+* Maux: 160 um, 40 units, the most the array holds beside Mrep; its IM3 is 0.91 of the
+* main stage's at tt and 0.73 to 0.82 at 85 C; about 2.4 uA/um at tt, source on the tap SA
 XMa1 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa2 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa3 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16

@@ -636,7 +636,8 @@ cubed; "ratio" is its size against the aux-off IM3 and "angle" its angle from an
     (ss_hot), S11 -14.5 dB at worst (ss_cold), mu 1.94 and with bond wires 1.59 at worst, power
     4.58 mW at tt (4.75 mW before), off current 0.31 uA at worst, start-up 177 ns at worst. The
     slowest new time constant is Caux's charge through Rbm and Rba (4 pF on about 50 kohm,
-    about 200 ns, over the plan's 50 ns rule); the wake-up at tt settles in 189 ns (wake, tt).
+    about 200 ns, over the plan's 50 ns rule); the wake-up settles in 172 ns at tt and 238 ns
+    at ss_cold (`signoff sim signoff/hualna.toml wake --corner ss_cold,tt`, 2026-12-22).
 67. **The two-tone over mismatch** (`make mismatch`, runs/mismatch.md, 24 samples at tt,
     extracted core, code 0, 2026-12-22): worst +1.94 dBm, best +6.71 dBm, mean +5.04 dBm,
     sigma 1.26 dB, against +5.50 dBm nominal. Deep cancellation spreads the figure four times
