@@ -3,8 +3,8 @@
 * place the passive network
 XNET RFIN A G S GA VB_MAIN VB_AUX CASG RFOUT VDD VSS lna_network
 * place the off-core coils
-* Lg: 10.8 nH resonates Cgs, Cgsx, the aux's gate and wiring at 2.44 GHz
-XLG A G ind_q10 L=10.8n
+* Lg: 9.8 nH resonates Cgs, Cgsx, the aux's gate and wiring at 2.44 GHz
+XLG A G ind_q10 L=9.8n
 * Ls: 0.6 nH in all sets the real part, gm Ls / Ctot ~30 ohm
 * Maux's source taps it 0.36 nH above VSS, where its IM3 meets the main stage's in anti-phase.
 XLS S SA ind_q10 L=0.24n

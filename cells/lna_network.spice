@@ -7,8 +7,8 @@
 XCin A RFIN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Rin: 20 kohm holds RFIN at 0 V in both states, < 0.1 dB of NF
 XRin RFIN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
-* Cgsx: ~80 fF for Q_in ~2 beside the aux's gate load
-XCgsx G S sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
+* Cgsx: ~55 fF for Q_in ~2 beside the aux's gate load
+XCgsx G S sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 * bias the main gate
 * Rbm: 20 kohm, over 50x the gate's resonant impedance
@@ -17,8 +17,8 @@ XRbm VB_MAIN G VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XCvbm VB_MAIN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * bias the aux gate
-* Caux: 4 pF, passes 0.95 of V(G) into GA's ~200 fF
-XCaux G GA sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* Caux: 8 pF, passes 0.96 of V(G) into GA's ~300 fF; at 4 pF Maux's IM3 fell short of the main stage's
+XCaux G GA sky130_fd_pr__cap_mim_m3_1 w=63.0 l=63.0
 * Rba: 20 kohm, as Rbm
 XRba VB_AUX GA VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Cvba: 1 pF filters the offset string's noise

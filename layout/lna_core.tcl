@@ -86,13 +86,13 @@ load lna_core
 
 # Array plan
 # Dummies (D) close every row and fill the free centre slots, Mmir (I) sits at the centre of
-# row 2. Each half row holds five Maux (A) and three Mrep (R) units. The outer rows and the
-# inner rows take two patterns that shift Mrep along, so the two kinds interleave in both
-# directions, and rows 0 and 3 (1 and 2) match to keep the centroid in the middle.
+# row 2. Each half row holds seven Maux (A) units and one Mrep (R). The outer rows and the
+# inner rows place Mrep at two depths, so it spreads through Maux in both directions, and rows
+# 0 and 3 (1 and 2) match to keep the centroid in the middle.
 set pitch_x 1.6
 set pitch_y 4.4
-set outer_half {D A R A A R A A R M M M}
-set inner_half {D R A A R A A R A M M M}
+set outer_half {D A A R A A A A A M M M}
+set inner_half {D A A A A A R A A M M M}
 set rows {}
 for {set row 0} {$row < 4} {incr row} {
     set left [expr {$row == 0 || $row == 3 ? $outer_half : $inner_half}]

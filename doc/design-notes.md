@@ -659,3 +659,53 @@ cubed; "ratio" is its size against the aux-off IM3 and "angle" its angle from an
     the model's power sweep past what the polynomial follows; the bench then reports
     power_sweep_failed and keeps its two-tone figures, so the fault is caught by the iip3 row
     (-10.7 dBm at tt).
+
+## Cancellation at every corner (plan, then its record)
+
+Exploration runs below (2026-12-23) use the extracted core of commit 8925f61 with units added
+or removed in its netlist, the real bias_beta and bias_aux except where named, an ideal VB_AUX
+(a source from VREP or from VSS in place of bias_aux's output), an ideal current added to the
+main mirror diode where a main current is named, and the agree bench's two-tone settings. Angle
+and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
+
+69. **The main current sets the angle.** With the landed circuit the aux's IM3 angle follows
+    Mmain's current, whatever the corner: ss_cold at 1.37 mA gives 15 and 12 degrees (lo and
+    hi), ss_cold raised to 1.73 mA gives 5 and 2, tt at 1.80 mA gives 4 and 0.5, ss_hot at
+    2.0 mA gives 2 and 0, and ff_hot at 2.47 mA gives -1 and -5. The beta multiplier makes the
+    main current PTAT over R, 1.33 to 2.47 mA over the corners, so the tap, set for 1.8 mA, is
+    right only near tt. Removing only the temperature law (a zero-TC current over R, 1.58 mA at
+    ss and 2.09 mA at ff) leaves ss_hot at 8 to 10 degrees, while 1.80 mA at every corner
+    brings every angle within -4 to +5 degrees. The ratio then reads 0.89 to 0.91 at tt, ss and
+    ff_cold, with Maux on the top of its K3, and 1.03 at ff_hot, so 9.3 to 12.3 dB of
+    improvement.
+70. **More aux, and a larger Caux.** With 1.80 mA at every corner and the match retuned for the
+    added gate load (Lg 9.8 nH, Cgsx about 55 fF: S11 -14.2 dB and gain 15.9 dB at worst, .ac at
+    the five corners), the best improvement over a 10 mV sweep of VB_AUX was:
+
+    | Maux | Caux | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+    |---|---|---|---|---|---|---|
+    | 40 units | 4 pF (Lg 10.8 nH) | 10.4 | 9.8 | 9.6 | 9.3 | 12.3 |
+    | 56 units | 4 pF | 12.2 | 12.1 | 11.0 | 10.1 | 11.8 |
+    | 56 units | 8 pF | 15.0 | | 12.1 | 12.9 | |
+
+    The ratio grows more slowly than Maux's width (0.91, 0.98 and 1.02 at tt for 40, 48 and 56
+    units with the old match), because GA's own capacitance grows with it and the Caux divider
+    falls; 8 pF restores 0.96 of V(G) at GA and lifts the peak ratio to 1.05 to 1.07, so the
+    best bias lies where the ratio crosses 1, on either flank of K3's peak. The best IIP3 at tt
+    is then +10.5 dBm. The array holds 88 units beside its dummies, so 56 Maux units leave 8 for
+    Mrep.
+71. **The trim's centre.** With 8 replica units at 250 uA (7.8 uA/um) VREP is 0.759 V at tt and
+    0.730 to 0.798 V at the other corners, and the best VB_AUX lies 40 to 90 mV below it:
+    about 50 to 60 mV at tt, 38 (ss_cold), 53 to 73 (ss_hot), 65 to 90 (ff_cold, a broad optimum)
+    and 70 to 110 mV (ff_hot, broad). Referred to 27 C by the string's PTAT law, tt's best
+    offset is about 54 mV, which 4 fixed units and 3 units a code (15.2 mV at code 0, 11.4 mV
+    a code) put between codes 3 and 4.
+72. **The plan.**
+    - bias_beta: IMAIN becomes the sum of the PTAT core's copy and a threshold-referenced
+      (Vgs over R) current, sized so that Mmain carries 1.80 mA at tt and stays within 10%
+      (aim 5%) at the other corners; IREP, IOFF, CASG and POK stay on the PTAT core.
+    - lna_core: Maux 56 units, Mrep 8, in the same 4 by 25 array (seven Maux and one Mrep a
+      half row, Mrep at two depths), redrawn and extracted.
+    - lna_network: Caux 8 pF, Cgsx 5 by 5 um. hualna: Lg 9.8 nH.
+    - bias_aux: 4 fixed units ahead of the 3-unit codes.
+    - Rerun the trim search and pick the codes; derive the aux-bias row's bound from its slope.
