@@ -69,10 +69,44 @@ XSIC vcp su VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 XSCL su enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * copy to the outputs
-* IMAIN: 4.8 x P2, 48 uA into the main mirror diode
-XRSM VDD sm VSS sky130_fd_pr__res_high_po w=1.41 l=12.35
-XPMAIN pm vgp sm VDD sky130_fd_pr__pfet_01v8 W=48 L=0.35 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-XPMAINC IMAIN vcp pm VDD sky130_fd_pr__pfet_01v8 W=48 L=0.18 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+* IMAIN: 48 uA into the main mirror diode, 20 uA of it PTAT from PMAIN (2 x P2), the rest from PX
+XRSM VDD sm VSS sky130_fd_pr__res_high_po w=1.41 l=31.34
+XPMAIN pm vgp sm VDD sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XPMAINC IMAIN vcp pm VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+
+* sense the lvt threshold
+* TS: the lvt devices leak tens of nA at ff 85 C with Vsg = 0, so the sense is cut from VDD with EN low
+XTS ts enb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NA: half of M1, 5 uA PTAT into MA
+XNA sdr vgn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MA: lvt, Vsg 0.33 V at tt, 0.49 V at ss -20 C, 0.20 V at ff 85 C, a wider shift than R's
+XMA sdr sg ts VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* R2: 46 kohm, Vsg(MA)/R2 = 7.2 uA at tt, set for IMAIN
+XR2 ts sg VSS sky130_fd_pr__res_high_po w=0.35 l=45.37
+* MB: lvt follower, keeps NA 0.25 V at ss -20 C and 1.46 V
+XMB nb sdr sg VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* mirror the sense current into IMAIN
+* NBC, NCC: lvt cascodes that keep NB and NC saturated, so NC does not follow VDD through PG
+XNBC nb nb nbs VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* NB, NC: 20/1 at 4x the area of M1 for matching
+XNB nbs nb VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNCC pg nb nc VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNC nc nb VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* PD: lvt for NCC's headroom, L = 1 um so it does not leak with EN low, 0.1 V of degeneration
+XRSD VDD sp VSS sky130_fd_pr__res_high_po w=1.41 l=60.8
+XPD pg pg sp VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* PX: 4 x PD, 28 uA at tt
+XRSX VDD sx VSS sky130_fd_pr__res_high_po w=1.41 l=14.28
+XPX px pg sx VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* PXC: a third of PMAINC's density, for PX's Vsd at 1.46 V
+XPXC IMAIN vcp px VDD sky130_fd_pr__pfet_01v8 W=84 L=0.18 nf=42 ad=12.18 as=12.76 pd=96.18 ps=100.76
+
+* switch the sense off with EN low
+XDCL sdr enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNBCL nb enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDU pg EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * IREP: 25 x P2, 250 uA into the replica diode, 2.6 uA/um in its 24 units as in Maux
 XRSR VDD sr VSS sky130_fd_pr__res_high_po w=5.73 l=8.02
 XPREP pr vgp sr VDD sky130_fd_pr__pfet_01v8 W=250 L=0.35 nf=125 ad=36.25 as=36.54 pd=286.25 ps=288.5
