@@ -17,17 +17,34 @@ Rclk clks CLK 1k
 * turn Maux off in the second run, its capacitance kept
 Raoff xdut.vb_aux 0 1e12
 
-* start the bias in its settled on state
-* Newton from ngspice's zero start failed at 1.62 V (tt, ff_cold) and elsewhere took up to 87
-* of its 100 iterations. The values come from a settled power-up transient at tt, tied to VDD
-* where the node follows it, and the mirrors' cascode midpoints need them as well as the core.
-.nodeset v(xdut.xbias.vgn)=0.62 v(xdut.xbias.vgp)={vdd-1.18} v(xdut.xbias.vcp)={vdd-1.28}
-.nodeset v(xdut.xbias.su)=0.02 v(xdut.xbias.pk)={vdd-0.22}
-.nodeset v(xdut.xbias.p1)={vdd-0.4} v(xdut.xbias.p2)={vdd-0.4} v(xdut.xbias.pm)={vdd-0.4}
-.nodeset v(xdut.xbias.pr)={vdd-0.4} v(xdut.xbias.po)={vdd-0.4}
+* start the bias in its settled on state at the corner
+* Newton from ngspice's zero start failed at 1.62 V, and from values tied to VDD it failed at ss_cold
+* once the threshold-referenced branch was added, whose nodes move by up to 0.6 V over the corners.
+* The values come from each corner's settled operating point; mismatch samples use typical's.
+.nodeset v(xdut.xbias.vgn)={corner_id < 0.5 ? 0.6153 : corner_id < 1.5 ? 0.6479 : corner_id < 2.5 ? 0.5964 : corner_id < 3.5 ? 0.6317 : 0.5837}
+.nodeset v(xdut.xbias.vgp)={corner_id < 0.5 ? 0.6158 : corner_id < 1.5 ? 0.3785 : corner_id < 2.5 ? 0.4896 : corner_id < 3.5 ? 0.7504 : 0.8586}
+.nodeset v(xdut.xbias.vcp)={corner_id < 0.5 ? 0.5158 : corner_id < 1.5 ? 0.2974 : corner_id < 2.5 ? 0.3353 : corner_id < 3.5 ? 0.71 : 0.7394}
+.nodeset v(xdut.xbias.su)={corner_id < 0.5 ? 0.0153 : corner_id < 1.5 ? 0.009 : corner_id < 2.5 ? 0.0098 : corner_id < 3.5 ? 0.024 : 0.0216}
+.nodeset v(xdut.xbias.pk)={corner_id < 0.5 ? 1.584 : corner_id < 1.5 ? 1.4288 : corner_id < 2.5 ? 1.3811 : corner_id < 3.5 ? 1.7788 : 1.7287}
+.nodeset v(xdut.xbias.p1)={corner_id < 0.5 ? 1.3991 : corner_id < 1.5 ? 1.3025 : corner_id < 2.5 ? 1.1747 : corner_id < 3.5 ? 1.6005 : 1.4657}
+.nodeset v(xdut.xbias.p2)={corner_id < 0.5 ? 1.3992 : corner_id < 1.5 ? 1.293 : corner_id < 2.5 ? 1.1706 : corner_id < 3.5 ? 1.6099 : 1.4882}
+.nodeset v(xdut.xbias.pm)={corner_id < 0.5 ? 1.411 : corner_id < 1.5 ? 1.3119 : corner_id < 2.5 ? 1.1852 : corner_id < 3.5 ? 1.6163 : 1.4828}
+.nodeset v(xdut.xbias.pr)={corner_id < 0.5 ? 1.4141 : corner_id < 1.5 ? 1.3139 : corner_id < 2.5 ? 1.1897 : corner_id < 3.5 ? 1.6171 : 1.4869}
+.nodeset v(xdut.xbias.po)={corner_id < 0.5 ? 1.4063 : corner_id < 1.5 ? 1.3068 : corner_id < 2.5 ? 1.181 : corner_id < 3.5 ? 1.6106 : 1.4797}
+.nodeset v(xdut.xbias.sd)={corner_id < 0.5 ? 0.6516 : corner_id < 1.5 ? 0.4286 : corner_id < 2.5 ? 0.5691 : corner_id < 3.5 ? 0.7529 : 0.8872}
+.nodeset v(xdut.xbias.x)={corner_id < 0.5 ? 1.568 : corner_id < 1.5 ? 1.4128 : corner_id < 2.5 ? 1.3657 : corner_id < 3.5 ? 1.7595 : 1.7108}
+.nodeset v(xdut.xbias.y)={corner_id < 0.5 ? 1.7515 : corner_id < 1.5 ? 1.5637 : corner_id < 2.5 ? 1.5558 : corner_id < 3.5 ? 1.9409 : 1.9304}
+.nodeset v(xdut.xbias.ts)={corner_id < 0.5 ? 1.7835 : corner_id < 1.5 ? 1.5968 : corner_id < 2.5 ? 1.6008 : corner_id < 3.5 ? 1.9652 : 1.9664}
+.nodeset v(xdut.xbias.sg)={corner_id < 0.5 ? 1.4503 : corner_id < 1.5 ? 1.1104 : corner_id < 2.5 ? 1.2718 : corner_id < 3.5 ? 1.6388 : 1.7769}
+.nodeset v(xdut.xbias.sdr)={corner_id < 0.5 ? 1.0403 : corner_id < 1.5 ? 0.4356 : corner_id < 2.5 ? 0.8619 : corner_id < 3.5 ? 1.2495 : 1.6606}
+.nodeset v(xdut.xbias.nb)={corner_id < 0.5 ? 0.5806 : corner_id < 1.5 ? 0.6436 : corner_id < 2.5 ? 0.5476 : corner_id < 3.5 ? 0.6051 : 0.4988}
+.nodeset v(xdut.xbias.nbs)={corner_id < 0.5 ? 0.1289 : corner_id < 1.5 ? 0.1201 : corner_id < 2.5 ? 0.1259 : corner_id < 3.5 ? 0.1328 : 0.1379}
+.nodeset v(xdut.xbias.nc)={corner_id < 0.5 ? 0.1357 : corner_id < 1.5 ? 0.1212 : corner_id < 2.5 ? 0.1317 : corner_id < 3.5 ? 0.1411 : 0.1509}
+.nodeset v(xdut.xbias.pg)={corner_id < 0.5 ? 1.1568 : corner_id < 1.5 ? 0.7283 : corner_id < 2.5 ? 1.004 : corner_id < 3.5 ? 1.3328 : 1.6112}
+.nodeset v(xdut.xbias.sp)={corner_id < 0.5 ? 1.6964 : corner_id < 1.5 ? 1.4654 : corner_id < 2.5 ? 1.5151 : corner_id < 3.5 ? 1.8811 : 1.9225}
+.nodeset v(xdut.xbias.px)={corner_id < 0.5 ? 1.356 : corner_id < 1.5 ? 1.2875 : corner_id < 2.5 ? 1.115 : corner_id < 3.5 ? 1.571 : 1.3787}
 
 * set POK high and the inverters to match
-.nodeset v(xdut.xbias.sd)={vdd-1.15} v(xdut.xbias.x)={vdd-0.23} v(xdut.xbias.y)={vdd-0.05}
 .nodeset v(xdut.xbias.yh)=0 v(xdut.xbias.xb)=0 v(xdut.xbias.yb)=0 v(xdut.xbias.pokb)=0
 .nodeset v(xdut.xbias.enb)=0 v(xdut.xseq.clkb)={vdd} v(xdut.xseq.enb)=0 v(xdut.xseq.pokb)=0
 

@@ -19,9 +19,9 @@ Rt0 t0s trim0 1k
 
 * bias the chain, with ammeters on the replica and offset currents
 XB en vdd 0 vbm irep ioff casg pok bias_beta
-Vrep irep vrep 0
+Vrep irep irepm 0
 Voff ioff ioffa 0
-XA en vdd 0 vrep ioffa vbaux trim2 trim1 trim0 bias_aux
+XA en vdd 0 irepm vrep ioffa vbaux trim2 trim1 trim0 bias_aux
 
 * turn Mmain off (G and S on VSS), so RFOUT carries Maux's current alone
 XC 0 ga 0 rfout casg vbm vrep vbaux en vdd 0 0 lna_core
@@ -44,9 +44,9 @@ print irep_ua
 print ioff_ua
 
 * check for a dead bias
-let ok_rep = (irep_ua gt 125) and (irep_ua lt 500)
+let ok_rep = (irep_ua gt 50) and (irep_ua lt 200)
 let ok_off = (ioff_ua gt 5) and (ioff_ua lt 20)
-let ok_vb = (offset_mv gt -5) and (offset_mv lt 120) and (vb_aux_mv gt 300) and (vb_aux_mv lt 1000)
+let ok_vb = (offset_mv gt -60) and (offset_mv lt 120) and (vb_aux_mv gt 300) and (vb_aux_mv lt 1000)
 if ok_rep and ok_off and ok_vb
 
 * set the sweep window

@@ -9,7 +9,7 @@ Ren ens en 1k
 
 * place the bias cells
 XB en vdd 0 imain irep ioff casg pok bias_beta
-XA en vdd 0 irep ioff vbaux 1 0 0 bias_aux
+XA en vdd 0 irep vrep ioff vbaux 1 0 0 bias_aux
 * trim code 4, no effect on start-up
 Vt1 1 0 PWL(0 {vfrac0*vdd} {tr} {vdd})
 
@@ -19,7 +19,7 @@ Vm imain vbm 0
 * LM: main mirror diode
 XLM vbm vbm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * LR: the replica's 8 units as one device
-XLR irep irep 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=4.93 pd=36.7 ps=38.3
+XLR vrep vrep 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=4.93 pd=36.7 ps=38.3
 * CC: lna_network's 2 pF on CASG
 XCC casg 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * PD: lna_core's CASG pull-down

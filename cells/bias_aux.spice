@@ -1,5 +1,5 @@
 * bias_aux auxiliary gate bias
-.subckt bias_aux EN VDD VSS VREP IOFF VB_AUX TRIM2 TRIM1 TRIM0
+.subckt bias_aux EN VDD VSS IREP VREP IOFF VB_AUX TRIM2 TRIM1 TRIM0
 
 * invert EN
 * IEP: L = 0.25 um, since short pfets leak at ff 85 C
@@ -13,14 +13,13 @@ XMS sk IOFF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58
 * hold the mirror off with EN low
 XMCL IOFF enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* drop 4 units, then 3 units a code, below VREP
-* RT01 to RT04: code 0 15.2 mV below VREP at tt, so tt's best bias falls on code 3 or 4
-XRT01 VREP tf1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT02 tf1 tf2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT03 tf2 tf3 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
-XRT04 tf3 t0 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+* lift the string's top above VREP
+* RT0: one unit carries the replica's current, 34 mV at tt, so tt's best bias falls near code 3
+XRT0 IREP VREP VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+
+* drop 3 units a code from the top
 * RT11 to RT73: 11.4 mV a code at tt
-XRT11 t0 t01 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
+XRT11 IREP t01 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
 XRT12 t01 t02 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
 XRT13 t02 t1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
 XRT21 t1 t11 VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
@@ -53,7 +52,7 @@ XIT0N trim0b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 * select the tap
 * The switches are in series with the current sink and add nothing to the offset.
 * level 0, TRIM0
-XS00L t0 trim0b a0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS00L IREP trim0b a0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS00H t1 TRIM0 a0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS01L t2 trim0b a1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS01H t3 TRIM0 a1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

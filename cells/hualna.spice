@@ -13,8 +13,8 @@ XLSA SA VSS ind_q10 L=0.36n
 XLD VDD RFOUT ind_q10 L=20n
 * place the core and bias blocks
 XCORE G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS SA lna_core
-XBIAS EN VDD VSS VB_MAIN VREP IOFF CASG POK bias_beta
-XAUX EN VDD VSS VREP IOFF VB_AUX TRIM2 TRIM1 TRIM0 bias_aux
+XBIAS EN VDD VSS VB_MAIN IREP IOFF CASG POK bias_beta
+XAUX EN VDD VSS IREP VREP IOFF VB_AUX TRIM2 TRIM1 TRIM0 bias_aux
 * Each bench defines wake_seq_ckt, as d_cosim RTL or the kit's cells.
 XSEQ CLK EN POK READY VDD VSS wake_seq_ckt
 .ends hualna

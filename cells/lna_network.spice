@@ -11,16 +11,16 @@ XRin RFIN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XCgsx G S sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 * bias the main gate
-* Rbm: 20 kohm, over 50x the gate's resonant impedance
-XRbm VB_MAIN G VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Rbm: 10 kohm, 25x the gate's resonant impedance, settles the 8 pF Caux in about 0.3 us
+XRbm VB_MAIN G VSS sky130_fd_pr__res_high_po w=0.35 l=9.5
 * Cvbm: 1 pF filters the mirror diode's and Rbm's noise
 XCvbm VB_MAIN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * bias the aux gate
-* Caux: 8 pF, passes 0.96 of V(G) into GA's ~300 fF; at 4 pF Maux's IM3 fell short of the main stage's
+* Caux: 8 pF, 0.96 of V(G) into GA's ~300 fF; 4 pF left Maux's IM3 short of the main stage's
 XCaux G GA sky130_fd_pr__cap_mim_m3_1 w=63.0 l=63.0
-* Rba: 20 kohm, as Rbm
-XRba VB_AUX GA VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Rba: 10 kohm, as Rbm
+XRba VB_AUX GA VSS sky130_fd_pr__res_high_po w=0.35 l=9.5
 * Cvba: 1 pF filters the offset string's noise
 XCvba VB_AUX VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

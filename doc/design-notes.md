@@ -709,3 +709,27 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     - lna_network: Caux 8 pF, Cgsx 5 by 5 um. hualna: Lg 9.8 nH.
     - bias_aux: 4 fixed units ahead of the 3-unit codes.
     - Rerun the trim search and pick the codes; derive the aux-bias row's bound from its slope.
+73. **A main current off the resistor corner.** IMAIN is now 20 uA of the PTAT core's current
+    (PMAIN, 2 x P2) plus a threshold-referenced current: NA, half of M1, sinks 5 uA of PTAT
+    current through MA, an lvt pfet, whose Vsg appears across R2 (46 kohm) through the lvt
+    follower MB, and R2's current (7.2 uA at tt) is mirrored by NB and NC and by PD and PX into
+    IMAIN through its own cascode PXC. MA's Vsg at 5 uA is 0.33 V at tt, 0.49 V at ss -20 C
+    and 0.20 V at ff 85 C, a wider shift in proportion than the resistor's 13.8%; the standard
+    pfet and nfet move only 2 to 5%, so no mix of them with the PTAT current cancels the
+    resistor corner. The sense runs from the core's own current, so it has no zero-current
+    state and needs no start-up of its own. Mmain then carries 1.80 mA at tt and 1.78 to
+    1.89 mA at the other corners, against 1.33 to 2.54 mA before (`signoff sim
+    signoff/hualna.toml supply` and an op deck at the five corners, 2026-12-23, old core).
+    The new branches draw 19.7 uA at tt. On the way:
+    - a standard pfet PD above NC left NC 0.13 V at ss -20 C and 1.46 V, and IMAIN fell 5%;
+      PD and PX are lvt at L = 1 um, which leak picoamps with Vsg at 0;
+    - PX on PMAINC's source node went into triode at ss_cold, where the threshold part is
+      largest; it has its own cascode PXC;
+    - a standard cascode over NC let NC's current follow VDD by 8%; lvt nfet cascodes NBC and
+      NCC hold IMAIN within 1.6% from 1.46 to 1.62 V at ss_cold;
+    - the lvt devices conduct at Vsg = 0 at ff 85 C, so TS cuts the sense from VDD with EN low
+      (off current at ff_hot 0.330 uA against 0.314 uA before);
+    - a first balance left ss_hot at 1.80 mA, where its NF rose 0.057 dB; tt was set to
+      1.813 mA to hold NF, and ss_cold sits 5.2% high.
+    Mismatch at tt (24 samples): IMAIN's own sigma falls from 2.1 to 1.6%; Mmain's current
+    spreads 11% either way, from the Mmir to Mmain mismatch in the core.
