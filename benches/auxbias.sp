@@ -1,9 +1,9 @@
 hualna auxbias: aux bias error
 .include trim/codes.spice
 
-* set Maux's intended current, all 40 units
-* iaux_ua of signoff sim signoff/hualna.toml auxbias --corner tt (nominal, trim code 0), 2026-12-22
-.param i_int = 390.07u
+* set Maux's intended current, all 56 units
+* iaux_ua of signoff sim signoff/hualna.toml auxbias --corner tt (nominal, trim code 3), 2026-12-23
+.param i_int = 710.29u
 .csparam iint = {i_int}
 
 * drive the supply, enable and trim code

@@ -232,3 +232,74 @@ runs in the last column are of the circuit as built.
      - Figures now quoted for the network as built; the retune keeps S11 and gain at the band
        edges, which the old network would lose with the larger aux
      - runs/trim.md at tt: 10.24 dB. Met
+
+Review of cancellation at every corner (N1 to N7)
+-------------------------------------------------
+
+One reading of the plan in design notes 69 to 72 and the targets, by a reviewer who had no part
+in it, on the extracted core at the five corners with the plan's core, network and string built
+and an ideal current into VB_MAIN standing in for the constant main bias, 2026-12-23. The fixes
+were then built (design notes 73 to 76), and the last column names the runs of the circuit as
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run or test, and result
+   * - N1
+     - ff cannot share a code: ff_cold still rises at code 7 (+6.82 dBm) while ff_hot is best
+       at code 4 or below; the PTAT string drops 86 mV at ff_cold and 113 mV at ff_hot at
+       code 7
+     - high
+     - None that holds both processes: ss wants the opposite temperature law (design note
+       77). The codes are picked for the worse corner of each process, and every corner
+       keeps 9 dB and +5.45 dBm
+     - `make trim` (runs/trim.md): ff_cold best at code 7, ff_hot at 3, recorded 4 (+5.45
+       and +6.49 dBm). Open (pending trim_centre)
+   * - N2
+     - The model misses the transistors by -5.93 dB at tt (locked agreement row, 3 dB), and
+       gives under +3 dBm at ss_cold and ff_hot
+     - high
+     - Three recorded attempts at the model (design note 78); the devices' nonlinear charge is
+       outside a memoryless polynomial
+     - model at the five corners: +2.39 to +4.41 dBm; delta at tt about -6.6 dB (agree in the
+       sign-off run, runs/signoff.md). Open (pending model_agreement)
+   * - N3
+     - Power at tt 5.06 mW against the 5 mW target, with Mmain at 1.74 mA
+     - high
+     - IREP 250 to 100 uA, near Maux's density, with one string unit lifting the codes
+       (design note 74)
+     - supply at tt: 4.86 mW with Mmain at 1.75 mA (`signoff sim signoff/hualna.toml supply
+       --corner tt`, 2026-12-23); the sign-off run's figure in runs/signoff.md
+   * - N4
+     - ff_hot's improvement 8.37 to 8.60 dB at codes 5 and 6, under 8% above 8 dB
+     - medium
+     - The lifted string moved ff_hot's optimum into the range
+     - runs/trim.md: ff_hot 9.03 dB at the recorded code 4. Met
+   * - N5
+     - The aux-bias row still held 390.07 uA (40 units, old code), +34 mV nominal error; with
+       the tt curve now sharp its re-derived bound is about 5 mV, under the 3 sigma spread
+     - high
+     - i_int 710.29 uA (56 units, code 3); bound 6.3 mV from the quadratic through codes 2 to 4.
+       The row stays open: the spread is Mrep's and Maux's threshold mismatch, and the
+       transistors' own two-tone over the same seeds is the figure that matters
+     - auxbias over 24 samples at tt: -12.1 to +9.1 mV at 3 sigma against +-6.3 mV; `make
+       mismatch`: worst die +3.32 dBm. Open (pending aux_bias_mismatch)
+   * - N6
+     - NF at ss_hot 3.41 dB against 3.7 dB (7.8% margin) with Mmain 10% low
+     - medium
+     - The main bias now holds ss_hot at 1.81 mA; Rbm at 10 kohm (N7) costs 0.1 dB
+     - noise at ss_hot: 3.48 dB at 1.81 mA (`signoff sim signoff/hualna.toml noise --corner
+       ss_hot`, 2026-12-23). Met, 6% margin
+   * - N7
+     - The 8 pF Caux behind 20 kohm on each side settles Mmain's current within 5% only
+       1.57 us after EN at ss_cold, past READY
+     - medium
+     - Rbm and Rba 10 kohm
+     - wake at ss_cold: settle 492 ns, READY 1010 ns later (`signoff sim signoff/hualna.toml
+       wake --corner ss_cold`, 2026-12-23). Met

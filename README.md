@@ -6,9 +6,11 @@ is an IIP3 of -5 dBm or better at 11 dB of gain or more, reached by derivative s
 sub-threshold auxiliary nfet_01v8 shares the drain of the main nfet_01v8 of an inductively
 degenerated cascode stage, and its expansive third-order coefficient cancels the main device's
 compressive one. The auxiliary device's source sits on a tap of the source coil (the modified
-method), so that its third-order current meets the main stage's in anti-phase. The auxiliary bias is a threshold replica less a trimmed PTAT offset, so the
-cancellation point follows process and temperature, and a 3-bit static trim removes what
-tracking leaves. Every block is hand-written SPICE on the kit's devices. The core (main,
+method), so that its third-order current meets the main stage's in anti-phase. The main
+current is held near 1.8 mA at every corner by a bias that mixes a PTAT current with a
+threshold-referenced one, because the phase of the cancellation follows it. The auxiliary bias
+is a threshold replica less a trimmed PTAT offset, so the cancellation point follows process and
+temperature, and a 3-bit static trim removes what tracking leaves. Every block is hand-written SPICE on the kit's devices. The core (main,
 auxiliary, replica and cascode devices with the power-down switches) is drawn by a Magic Tcl
 script, and every bench simulates its extraction. The wake sequencer is SystemVerilog.
 
@@ -20,18 +22,19 @@ script, and every bench simulates its extraction. The wake sequencer is SystemVe
         │                              ├──────────────────── RFOUT ── next stage (150 fF)
         │                         Mcas ┤├── CASG  (bias_beta: 30 µA into a cascode replica,
         │                              │ X           2 pF MIM)
- RFIN ──┼─ Cin 2 pF ── Lg 10.8 nH ── G ┤├ Mmain 96 µm      GA ┤├ Maux 160 µm (40 units)
+ RFIN ──┼─ Cin 2 pF ── Lg 9.8 nH ─── G ┤├ Mmain 96 µm      GA ┤├ Maux 224 µm (56 units)
  (0 V)  │  Rin 20 kΩ       (Q 10)  │   │ S                 │    │
-        │                 Cgsx 80 fF   Ls1 0.24 nH (Q 10)  │    │
-        │                 Rbm 20 kΩ    ├── SA ─────────────┼────┘ (Maux's source on the tap)
+        │                 Cgsx 55 fF   Ls1 0.24 nH (Q 10)  │    │
+        │                 Rbm 10 kΩ    ├── SA ─────────────┼────┘ (Maux's source on the tap)
         │                              Ls2 0.36 nH (Q 10) ── VSS
-        │                 Caux 4 pF from G to GA, Rba 20 kΩ from VB_AUX to GA
-        │           VB_MAIN ── Mmir (1:48)       VB_AUX = VREP − I_OFF·R_off(TRIM)
-        │                                              VREP ── Mrep (24 units, beside Maux)
-        └── bias_beta: weak-inversion beta multiplier (PTAT), DC start-up, I_MAIN 48 µA,
-            I_REP 250 µA, I_OFF 10 µA, CASG, POK (bias and supply good)
-            bias_aux: 21-unit res_high_po string, 3-bit trim decoded by nfet switches,
-            11.4 mV/code below VREP at tt
+        │                 Caux 8 pF from G to GA, Rba 10 kΩ from VB_AUX to GA
+        │           VB_MAIN ── Mmir (1:48)       VB_AUX = VREP + I_REP·R − I_OFF·R_off(TRIM)
+        │                                              VREP ── Mrep (8 units, among Maux)
+        └── bias_beta: weak-inversion beta multiplier (PTAT), DC start-up, I_MAIN 48 µA
+            (PTAT plus an lvt-pfet threshold-referenced current), I_REP 100 µA, I_OFF 10 µA,
+            CASG, POK (bias and supply good)
+            bias_aux: one unit lifting the string 34 mV above VREP, then a 21-unit res_high_po
+            string, 3-bit trim decoded by nfet switches, 11.4 mV/code at tt
  EN ──── power-down of every bias; VB_MAIN, VB_AUX, CASG pulled to VSS
  EN, POK, CLK ── wake_seq: clock gate (run and not READY), 2-flop synchroniser, count 40 → READY
 ```
@@ -60,25 +63,24 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 ## Results
 
 The technique on transistors, on the extracted core at the recorded trim codes (runs/trim.md,
-`make trim`, 2026-12-22): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +5.50 dBm
-at tt, 10.24 dB above the same stage with Maux off (-4.74 dBm). The other corners give +0.61
-(ss_cold), +2.07 (ss_hot), +6.03 (ff_cold) and +2.40 dBm (ff_hot), 5.2 to 10.7 dB above their
-aux-off stages. ss_cold stays under the 6 dB target, because the kit's high-resistance corner
-lowers Mmain's gm and turns the aux's IM3 off anti-phase (design notes 64 and 65,
-signoff/pending). The trim moves IIP3 by 3.5 to 6.7 dB over its codes except at ss_cold
-(1.6 dB), and each process's cold and hot optimum lie within 2 codes. Over 24 fixed-seed
-mismatch samples at tt the worst IIP3 is +1.94 dBm, the sigma 1.26 dB (runs/mismatch.md,
-`make mismatch`); the aux bias error has a sigma of 3.67 mV. Every block's shortest bench
-holds its rows at six crossings of devices, passives and supply (runs/crossings.md).
+`make trim`, 2026-12-23): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +11.03 dBm
+at tt, 15.4 dB above the same stage with Maux off (-4.36 dBm). The other corners give +7.00
+(ss_cold), +7.04 (ss_hot), +5.45 (ff_cold) and +6.49 dBm (ff_hot), 9.0 to 12.3 dB above their
+aux-off stages. The trim moves IIP3 by 5 to 9 dB over its codes at every corner. ss_cold's best
+code is 2 and ss_hot's 4, ff_cold's 7 and ff_hot's 3, so the shared code of each process sits
+up to three codes from one of its optima (signoff/pending, trim_centre; design note 77). Over
+24 fixed-seed mismatch samples at tt the worst IIP3 is +3.32 dBm, the mean +8.39 dBm and the
+sigma 2.14 dB (runs/mismatch.md, `make mismatch`), because the residual is small; the aux bias
+error has a sigma of 3.52 mV. Every block's shortest bench holds its rows at six crossings of
+devices, passives and supply (runs/crossings.md).
 
 The Verilog-A model (model/hualna.va: a polynomial of gate and drain voltage per device,
 inside the macro's own linear network, fitted from DC sweeps of the devices in the whole macro
-at each corner and mismatch sample) gives +6.25 dBm at tt, 0.75 dB above the transistors in
-the agree bench, and 11.2 dB of improvement (`signoff sim signoff/hualna.toml agree model
---corner tt`, 2026-12-22, commit e092644). Part of that agreement is luck: the model's aux
-IM3 is 1.07 of the main stage's against the transistors' 0.92, the same distance either side
-of full cancellation, and over the corners the model reads up to 2.4 dB high when hot and low
-when cold (design note 47).
+at each corner and mismatch sample) gives +4.41 dBm at tt and 9.2 dB of improvement, and +2.39
+to +4.12 dBm at the other corners (`signoff sim signoff/hualna.toml model --corner CORNER
+--samples 0`, 2026-12-23). It follows the transistors' cancellation only to about 10%, which
+no longer suffices at their 30 dB residual, so it reads 6.6 dB under them at tt and the
+locked agreement row stands on signoff/pending with three recorded attempts (design note 78).
 
 A clean-clone `.ci/run` with an empty HOME took 906 s (15 minutes) on 8 cores of the
 development machine at commit 5fa00c2 (2026-12-22), with SIGNOFF PASS on signoff/lna_core.toml

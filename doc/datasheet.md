@@ -6,15 +6,15 @@ superposition. An auxiliary nfet_01v8 (Maux) biased below threshold shares the m
 drain, and its expansive third-order term cancels the main device's compressive one. Maux's
 source sits on a tap of the source coil, so that its third-order current meets the main
 stage's in anti-phase (the modified method), and its gate is driven from the main gate through
-a 4 pF capacitor. Maux's gate bias is a threshold replica less an offset that you set with a
-3-bit static trim. A
-beta-multiplier biases the stage, and a small SystemVerilog sequencer raises READY once the
+an 8 pF capacitor. Maux's gate bias is a threshold replica plus a fixed lift less an offset that
+you set with a 3-bit static trim. A beta multiplier with a threshold-referenced share holds the
+main current near 1.8 mA at every corner, and a small SystemVerilog sequencer raises READY once the
 gain has settled. The macro is meant for a wearable radio that must keep its own link through
 a nearby phone's and router's blockers.
 
 Only the core (lna_core: the main, auxiliary, replica and cascode devices and the power-down
 switches) is drawn. The bias cells and the passive network are simulated as schematics, and
-the coils (Lg 10.8 nH; Ls 0.6 nH in two parts, 0.24 nH from the main source to the tap SA
+the coils (Lg 9.8 nH; Ls 0.6 nH in two parts, 0.24 nH from the main source to the tap SA
 and 0.36 nH from SA to VSS; Ld 20 nH) are lumped models with a Q of 10 at 2.44 GHz, outside
 the drawn core. Whatever implements them, on the die or off it, must match those values with a
 Q of 10 or better. The tap's place sets the phase of the cancellation, so the two parts of Ls
@@ -148,10 +148,10 @@ after EN rises, and READY is drawn scaled below it.*
 
 ## Trim
 
-The trim sets the offset of VB_AUX below the replica's VREP to three resistor units a code,
-about 11.4 mV a code at 27 C, with code 0 on VREP itself, so a higher code lowers Maux's bias.
-The offset is proportional to absolute temperature, because the current that sets it is a copy
-of the beta-multiplier's.
+The trim sets VB_AUX to the replica's VREP plus one resistor unit of the replica's current
+(34 mV at 27 C) less three units of I_OFF a code (about 11.4 mV a code at 27 C), so code 3 sits
+near VREP and a higher code lowers Maux's bias. Both terms are proportional to absolute
+temperature, because the currents that set them are copies of the beta multiplier's.
 
 `make trim` picks the codes. It runs the whole-circuit two-tone of the agree bench at every
 corner with each of the eight codes, in a copy of the project on the extracted core, and gives
@@ -171,14 +171,14 @@ table gives the recorded code of each corner and what it costs against the other
 From the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 6704b57 with uncommitted changes, extracted core (runs/trim.md), whose codes trim/codes.spice sets.
 <!-- /trim -->
 
-In run T the cold and hot corners of each process are best within two codes of each other.
-The hot corners are best at code 0, the top of the range, because Maux's third-order term
-shrinks with temperature at a fixed share of a PTAT current. At ss_cold the cancellation is
-limited by phase rather than bias, so the trim moves IIP3 there by under 2 dB.
+In run T the trim moves IIP3 by 5 to 9 dB at every corner, and tt's peak is sharp: one code
+either side of code 3 costs about 3 dB. The cold and hot corners of a process do not share
+their best code. ss_cold is best at code 2 and ss_hot at 4, ff_cold at 7 and ff_hot at 3, so
+a part trimmed at one temperature loses 1 to 2 dB at the other.
 
 On silicon you know the process only roughly, so you trim each part or each lot as follows:
 
-1. Bring the macro up as described below, with code 0.
+1. Bring the macro up as described below, with code 3.
 2. Feed two -30 dBm tones at 2.440 and 2.450 GHz from a 50-ohm source and measure RFOUT with
    a high-impedance probe or through the next stage.
 3. Take IIP3 = Pin + (P_fund - P_IM3) / 2, with Pin the available power of each tone, P_fund

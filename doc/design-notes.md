@@ -733,3 +733,70 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
       1.813 mA to hold NF, and ss_cold sits 5.2% high.
     Mismatch at tt (24 samples): IMAIN's own sigma falls from 2.1 to 1.6%; Mmain's current
     spreads 11% either way, from the Mmir to Mmain mismatch in the core.
+74. **Power and settling, from the review.** The plan's first build drew 5.06 mW at tt with
+    Mmain at 1.74 mA (supply): Maux carries about 0.7 mA, and the 8-unit replica's 250 uA came
+    out at 273 uA. IREP is now 100 uA (116 uA as built), near Maux's density, and one string
+    unit in the replica's current path lifts the string's top 34 mV above VREP, so the codes
+    still straddle tt's best bias; the four fixed units of the plan went. The 8 pF Caux charged
+    through 20 kohm on either side settled Mmain's current within 5% only 1.6 us after EN at
+    ss_cold in the review's scratch deck; Rbm and Rba are now 10 kohm, and the wake bench gives
+    settle_ns 492 and READY 1010 ns after settling at ss_cold (`signoff sim
+    signoff/hualna.toml wake --corner ss_cold`, 2026-12-23). NF at ss_hot rises to 3.48 dB.
+75. **agree's start state follows the corner.** The new bias nodes moved by up to 0.6 V over the
+    corners, and with start values tied to VDD Newton failed at ss_cold, which voided every
+    ss_cold run of the first trim search. The nodesets now come from each corner's settled
+    operating point, selected by corner_id; Newton converges directly at ss_cold, ss_hot and
+    ff_cold (agree at those corners, 2026-12-23).
+76. **The ramp bench's operating points.** The old deck solved each gain point from ngspice's
+    zero start with the full ladder; at tt and ff_cold about half of the points needed dynamic
+    gmin stepping. It now starts each point from nodesets written on the point's own supply
+    (vsup, re-evaluated by `alterparam` and `reset`; every value is 0 while vsup is 0, so the
+    ramp transient is untouched) and solves it by Newton, then gmin and source stepping, never
+    by the transient op; each point prints its supply, ngspice notes any stepping it needed
+    below it, and a point that nothing solves gives no figure. Newton alone from these values
+    still missed several points at tt, ff_cold and ss_cold, and a failed Newton-only try prints
+    an ngspice error that voids the run, so the deck does not try Newton on its own as agree
+    does. `reset` also drops `option klu` and `optran`, so both are set again after it.
+77. **The result on transistors** (`make trim`, runs/trim.md, extracted core, 2026-12-23). At
+    the recorded codes:
+
+    | corner | code | IIP3 (dBm) | aux off (dBm) | improvement (dB) | best code | best IIP3 (dBm) |
+    |---|---|---|---|---|---|---|
+    | tt | 3 | +11.03 | -4.36 | 15.39 | 3 | +11.03 |
+    | ss_cold | 4 | +7.00 | -5.25 | 12.25 | 2 | +8.26 |
+    | ss_hot | 4 | +7.04 | -4.38 | 11.42 | 4 | +7.04 |
+    | ff_cold | 4 | +5.45 | -4.48 | 9.93 | 7 | +6.30 |
+    | ff_hot | 4 | +6.49 | -2.54 | 9.03 | 3 | +7.08 |
+
+    Every corner now holds at least 9.0 dB of improvement and +5.45 dBm, against 5.2 dB and
+    +0.61 dBm before, and tt reaches 15.4 dB and +11.0 dBm. The tt curve is sharp: codes 2 and
+    4 give +7.34 and +8.28 dBm, so one code costs 3 dB there. Over 24 mismatch samples at tt
+    (`make mismatch`, runs/mismatch.md) the worst die gives +3.32 dBm and the mean +8.39 dBm,
+    with a sigma of 2.14 dB, because the residual is now very small. The aux-bias error over
+    the same seeds spans -12.1 to +9.1 mV at 3 sigma (sigma 3.52 mV) against the 6.3 mV that
+    costs 1 dB on the new curve (`signoff sim signoff/hualna.toml auxbias --corner tt
+    --samples 24`, 2026-12-23), so that row stands on signoff/pending. Two targets are missed:
+    - ff_cold's best code is 7, the end of the range, and ff_hot's is 3, so no ff code lies
+      within one code of both; ss_cold's best is 2 and ss_hot's 4, so ss's recorded 4 is two
+      codes from its cold optimum. At ff the cold corner wants more offset than the hot one,
+      at ss less, so no single temperature law of the offset (PTAT, CTAT or a mix) brings both
+      processes together; the string's law stays PTAT. Attempts: the plan's string from the
+      250 uA replica (review N1: ff_cold still rising at code 7, ff_hot best at 4 or below),
+      the string lifted above a 100 uA replica (this table), and the ideal-bias exploration of
+      item 71, which put the optima at 38 and 53 to 73 mV (ss) and 65 to 90 and 70 to 110 mV
+      (ff, both broad) below VREP.
+    - The model's agreement (item 78).
+78. **The model at the deep cancellation.** The model gives +4.41 dBm at tt against the
+    transistors' +11.03 dBm at code 3 (delta -6.6 dB against the locked 3 dB), and +2.39 to
+    +4.12 dBm at the other corners, improvement 6.6 to 9.4 dB (`signoff sim
+    signoff/hualna.toml model --corner CORNER --samples 0`, 2026-12-23). Its cubic captures
+    the aux's IM3 to about 10% (item 47), which was enough while the transistors' residual was
+    10 dB below the main stage's IM3, and is not at a residual 30 dB below it. Attempts, each
+    one model run at tt, code 3, in a scratch copy:
+    - as built: +4.41 dBm, improvement 9.24 dB;
+    - each device's gate drive taken as vgs + eta vbs (eta = gmb/gm) in the polynomial, with
+      the bulk's current fitted rather than removed: +5.12 dBm, 10.08 dB;
+    - fit windows at 0.7 of the two-tone swing: +4.62 dBm, 9.59 dB.
+    What remains is the devices' nonlinear charge, which a memoryless transconductance does
+    not carry. The agreement row and the model's +3 dBm target at ff_cold stand on
+    signoff/pending.
