@@ -800,3 +800,13 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     What remains is the devices' nonlinear charge, which a memoryless transconductance does
     not carry. The agreement row and the model's +3 dBm target at ff_cold stand on
     signoff/pending.
+79. **Crossings** (`make crossings`, runs/crossings.md, 2026-12-23). Every row holds at the six
+    crossings: gain 15.44 dB, NF 3.51 dB, S11 -11.94 dB, mu 1.97 and 1.53 with bond wires,
+    start-up 207 ns, off current 0.38 uA and power 5.74 mW at worst. Note that the main bias
+    now cancels the resistor corner with the device corner as the kit pairs them (ss with high
+    R, ff with low R), so at the crossings that split them Mmain's current moves more than at
+    the corners: 1.26 mA (ff, high R and C, -20 C) to 2.61 mA (ss, low R and C, -20 C), against
+    1.78 to 1.89 mA at the five corners. The two-tone is not among the crossings' benches, so
+    the cancellation there is not recorded. One noise run (ff, high R and C, 85 C) converged
+    only through ngspice's transient operating point; its NF, 3.51 dB, is in line with the
+    other crossings.
