@@ -274,8 +274,7 @@ built.
      - high
      - IREP 250 to 100 uA, near Maux's density, with one string unit lifting the codes
        (design note 74)
-     - supply at tt: 4.86 mW with Mmain at 1.75 mA (`signoff sim signoff/hualna.toml supply
-       --corner tt`, 2026-12-23); the sign-off run's figure in runs/signoff.md
+     - supply at tt: 4.88 mW (clean-clone run at 2c0469f, runs/signoff.md). Met, 2% margin
    * - N4
      - ff_hot's improvement 8.37 to 8.60 dB at codes 5 and 6, under 8% above 8 dB
      - medium
@@ -294,12 +293,12 @@ built.
      - NF at ss_hot 3.41 dB against 3.7 dB (7.8% margin) with Mmain 10% low
      - medium
      - The main bias now holds ss_hot at 1.81 mA; Rbm at 10 kohm (N7) costs 0.1 dB
-     - noise at ss_hot: 3.48 dB at 1.81 mA (`signoff sim signoff/hualna.toml noise --corner
-       ss_hot`, 2026-12-23). Met, 6% margin
+     - noise at ss_hot: 3.57 dB (clean-clone run at 2c0469f, runs/signoff.md), against
+       3.58 dB before the change. Met, 3.5% margin
    * - N7
      - The 8 pF Caux behind 20 kohm on each side settles Mmain's current within 5% only
        1.57 us after EN at ss_cold, past READY
      - medium
      - Rbm and Rba 10 kohm
-     - wake at ss_cold: settle 492 ns, READY 1010 ns later (`signoff sim signoff/hualna.toml
-       wake --corner ss_cold`, 2026-12-23). Met
+     - wake: settle 492 ns at worst (ss_hot), READY 978 ns later at worst (clean-clone run at
+       2c0469f, runs/signoff.md). Met

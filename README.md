@@ -82,13 +82,14 @@ to +4.12 dBm at the other corners (`signoff sim signoff/hualna.toml model --corn
 no longer suffices at their 30 dB residual, so it reads 6.6 dB under them at tt and the
 locked agreement row stands on signoff/pending with three recorded attempts (design note 78).
 
-A clean-clone `.ci/run` with an empty HOME took 906 s (15 minutes) on 8 cores of the
-development machine at commit 5fa00c2 (2026-12-22), with SIGNOFF PASS on signoff/lna_core.toml
-and SIGNOFF OPEN on signoff/hualna.toml, whose two failed rows (the model at ss_cold) stand on
-signoff/pending. Its 4559 CPU seconds of simulation need at least 9.5 minutes on 8 cores and
-38 on 2 at that day's speed (runs/signoff.md). The machine ran the agree bench five times
-faster that day than at commit b8f56ed, whose clean-clone run took 40 minutes, so the
-30-minute aim stays open for a slower machine (signoff/pending, ci_time).
+A clean-clone `.ci/run` with an empty HOME took 1352 s (23 minutes) on 8 cores of the
+development machine at commit 2c0469f (2026-12-23), with SIGNOFF PASS on signoff/lna_core.toml
+and SIGNOFF OPEN on signoff/hualna.toml, whose two failed rows (the model's agreement and the
+aux-bias error over mismatch) stand on signoff/pending. Its 6049 CPU seconds of simulation need
+at least 12.6 minutes on 8 cores and 50 on 2 at that day's speed (runs/signoff.md). The ramp
+bench now costs 1660 of them (1040 before), because each of its gain points re-reads the deck
+to start from nodesets at its own supply, and the model 1360; the 30-minute aim stays open for
+a slower machine (signoff/pending, ci_time).
 
 The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, LVS and its own
 row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
@@ -107,44 +108,44 @@ transistor-level benches simulate its routed netlist. The datasheet is doc/datas
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.4 | dB | ss_cold | 15.4 | 16.386 | met on the schematic | lna_core extracted, the rest schematic |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.5789 | dB | ss_hot | 2.4663 | 3.5789 | met on the schematic | lna_core extracted, the rest schematic |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -14.487 | dB | ss_cold | -17.393 | -14.487 | met on the schematic | lna_core extracted, the rest schematic |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 | -0.92081 | dBm | ss_cold | -0.92081 | 6.2509 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 | 0.18414 | dBm | tt sample 17 | 0.18414 | 9.1517 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 237.71 | ns | ss_cold | 122.95 | 237.71 | met on the schematic | lna_core extracted, the rest schematic |
-| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.31415 | uA | ff_cold temp=85 | 0.20853 | 0.31415 | met on the schematic | lna_core extracted, the rest schematic |
-| supply power with EN high, settled, extracted transistors | at most 12 | 4.583 | mW | tt | 4.583 | 4.583 | met on the schematic | lna_core extracted, the rest schematic |
-| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 | 0.7473 | dB | tt | 0.7473 | 0.7473 | met on the schematic | model less transistors (lna_core extracted, the rest schematic) |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 5.5038 | dBm | tt | 5.5038 | 5.5038 | met on the schematic | lna_core extracted, the rest schematic |
-| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 15.644 | dB | ff_cold | 15.644 | 16.596 | met on the schematic | lna_core extracted, the rest schematic |
-| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1295 | ns | ss_cold | 1295 | 1316 | met on the schematic | lna_core extracted, the rest schematic |
-| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9401 |  | ss_hot | 1.9401 | 2.5071 | met on the schematic | lna_core extracted, the rest schematic |
-| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 176.98 | ns | ss_hot | 69.769 | 176.98 | met on the schematic | lna_core extracted, the rest schematic |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.84 | dB | ff_cold | 15.84 | 16.714 | met on the schematic | lna_core extracted, the rest schematic |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.571 | dB | ss_hot | 2.5106 | 3.571 | met on the schematic | lna_core extracted, the rest schematic |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -13.354 | dB | ss_hot | -16.465 | -13.354 | met on the schematic | lna_core extracted, the rest schematic |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 | 2.3862 | dBm | ff_cold | 2.3862 | 4.4132 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 | 0.52673 | dBm | tt sample 17 | 0.52673 | 13.12 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 491.8 | ns | ss_hot | 278.69 | 491.8 | met on the schematic | lna_core extracted, the rest schematic |
+| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.32964 | uA | ff_cold temp=85 | 0.21292 | 0.32964 | met on the schematic | lna_core extracted, the rest schematic |
+| supply power with EN high, settled, extracted transistors | at most 12 | 4.8836 | mW | tt | 4.8836 | 4.8836 | met on the schematic | lna_core extracted, the rest schematic |
+| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 | -6.6184 | dB | tt | -6.6184 | -6.6184 | missed on the schematic | model less transistors (lna_core extracted, the rest schematic) |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 11.032 | dBm | tt | 11.032 | 11.032 | met on the schematic | lna_core extracted, the rest schematic |
+| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.004 | dB | ff_cold | 16.004 | 17.122 | met on the schematic | lna_core extracted, the rest schematic |
+| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 978.35 | ns | ss_hot | 978.35 | 1129 | met on the schematic | lna_core extracted, the rest schematic |
+| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9436 |  | ss_hot | 1.9436 | 2.5075 | met on the schematic | lna_core extracted, the rest schematic |
+| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 191.35 | ns | ss_hot | 116.75 | 191.35 | met on the schematic | lna_core extracted, the rest schematic |
 | mismatches between the sequencer and its reference model | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and synthesised gates in Icarus |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and synthesised gates in Icarus |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed sky130hd gates, OpenROAD |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 18.457 | ns | tt | 18.457 | 18.457 | met | logic: routed sky130hd gates, OpenROAD |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met | logic: routed sky130hd gates, OpenROAD |
-| IIP3 less that of the same stage with the auxiliary device off | at least 8 | 11.202 | dB | tt | 11.202 | 11.202 | met on the schematic (stretch) | model, fitted on lna_core extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off | at least 8 | 9.2393 | dB | tt | 9.2393 | 9.2393 | met on the schematic (stretch) | model, fitted on lna_core extracted, the rest schematic |
 | input 1 dB compression point at 2.44 GHz | at least -14 |  | dBm |  |  |  | not measured (stretch) | - |
-| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 4618.2 | ns | ff_hot | 4618.2 | 11384 | met on the schematic | lna_core extracted, the rest schematic |
-| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -6.8307e-13 | mV | ff_cold temp=85 | -6.8307e-13 | 1.5087e-13 | met on the schematic | lna_core extracted, the rest schematic |
-| Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.591 |  | ss_hot | 1.591 | 1.6753 | met on the schematic | lna_core extracted, the rest schematic |
-| VB_AUX less the gate voltage at which Maux carries its intended 390.1 uA, mean +- 3 sigma of 24 samples; 13.8 mV is the change of aux bias that costs 1 dB of the tt IIP3 at the mean slope over codes 0 to 2 of runs/trim.md (0.83 dB a code, 11.4 mV a code) | at least -13.8, at most 13.8 | -11.21 | mV | tt, 3sigma of 24 samples | -11.21 | 10.783 | met on the schematic | lna_core extracted, the rest schematic |
-| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 3.8409 | dB | ss_cold | 3.8409 | 11.202 | missed on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 8 | 10.24 | dB | tt | 10.24 | 10.24 | met on the schematic | lna_core extracted, the rest schematic |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 3 | 5.5038 | dBm | tt | 5.5038 | 5.5038 | met on the schematic | lna_core extracted, the rest schematic |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | -0.92081 | dBm | ss_cold | -0.92081 | 6.2509 | missed on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.18414 | dBm | tt sample 17 | 0.18414 | 9.1517 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.5789 | dB | ss_hot | 2.4663 | 3.5789 | met on the schematic | lna_core extracted, the rest schematic |
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.4 | dB | ss_cold | 15.4 | 16.386 | met on the schematic | lna_core extracted, the rest schematic |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -14.487 | dB | ss_cold | -17.393 | -14.487 | met on the schematic | lna_core extracted, the rest schematic |
-| supply power with EN high, settled, extracted core | at most 5 | 4.583 | mW | tt | 4.583 | 4.583 | met on the schematic | lna_core extracted, the rest schematic |
+| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 1285.9 | ns | ff_hot | 1285.9 | 12619 | met on the schematic | lna_core extracted, the rest schematic |
+| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | 1.0875e-13 | mV | tt temp=85 | 1.4886e-14 | 1.0875e-13 | met on the schematic | lna_core extracted, the rest schematic |
+| Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.5463 |  | ss_hot | 1.5463 | 1.6761 | met on the schematic | lna_core extracted, the rest schematic |
+| VB_AUX less the gate voltage at which Maux carries its intended 710.3 uA, mean +- 3 sigma of 24 samples; 6.3 mV is the change of aux bias that costs 1 dB of the tt IIP3 on the quadratic through codes 2 to 4 of runs/trim.md (-3.22 dB a code squared, 11.4 mV a code) | at least -6.3, at most 6.3 | -12.072 | mV | tt, 3sigma of 24 samples | -12.072 | 9.0709 | missed on the schematic | lna_core extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 6.6241 | dB | ff_hot | 6.6241 | 9.4375 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 13 | 15.393 | dB | tt | 15.393 | 15.393 | met on the schematic | lna_core extracted, the rest schematic |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 8 | 11.032 | dBm | tt | 11.032 | 11.032 | met on the schematic | lna_core extracted, the rest schematic |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3862 | dBm | ff_cold | 2.3862 | 4.4132 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.52673 | dBm | tt sample 17 | 0.52673 | 13.12 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.571 | dB | ss_hot | 2.5106 | 3.571 | met on the schematic | lna_core extracted, the rest schematic |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.84 | dB | ff_cold | 15.84 | 16.714 | met on the schematic | lna_core extracted, the rest schematic |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -13.354 | dB | ss_hot | -16.465 | -13.354 | met on the schematic | lna_core extracted, the rest schematic |
+| supply power with EN high, settled, extracted core | at most 5 | 4.8836 | mW | tt | 4.8836 | 4.8836 | met on the schematic | lna_core extracted, the rest schematic |
 <!-- /results -->
 
 ## How to build and check

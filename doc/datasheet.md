@@ -65,45 +65,45 @@ the mismatch run. signoff does not judge them.
 <!-- results -->
 | Row | Limit | Worst | Unit | Corner | Simulated on | Ran at | Status | Run |
 |---|---|---|---|---|---|---|---|---|
-| Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.4 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Noise figure at 2.44 GHz (.noise) | at most 5 | 3.5789 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| S11, worst in band | at most -7 | -14.487 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | -0.92081 | dBm | ss_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3, every mismatch sample | at least -5 | 0.18414 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| Wake-up, EN to gain within 1 dB | at most 1000 | 237.71 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Supply current, EN low, 85 C | at most 2 | 0.31415 | uA | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
-| Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.583 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Model IIP3 less transistor IIP3 | at least -3, at most 3 | 0.7473 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | met on the schematic | S |
-| IIP3, whole circuit on transistors | at least -5 | 5.5038 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Gain after READY, whole circuit in transient | at least 11 | 15.644 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| READY less gain settling time | at least 0 | 1295 | ns | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Stability mu, 0.1 to 10 GHz | at least 1 | 1.9401 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Bias start-up time | at most 500 | 176.98 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.84 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Noise figure at 2.44 GHz (.noise) | at most 5 | 3.571 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| S11, worst in band | at most -7 | -13.354 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3862 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| IIP3, every mismatch sample | at least -5 | 0.52673 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| Wake-up, EN to gain within 1 dB | at most 1000 | 491.8 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Supply current, EN low, 85 C | at most 2 | 0.32964 | uA | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.8836 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| Model IIP3 less transistor IIP3 | at least -3, at most 3 | -6.6184 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | missed on the schematic | S |
+| IIP3, whole circuit on transistors | at least -5 | 11.032 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| Gain after READY, whole circuit in transient | at least 11 | 16.004 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| READY less gain settling time | at least 0 | 978.35 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Stability mu, 0.1 to 10 GHz | at least 1 | 1.9436 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Bias start-up time | at most 500 | 191.35 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
 | Sequencer mismatches against its reference model | at most 0 | 0 |  | tt | logic: RTL and synthesised gates in Icarus | one run, no corner | met | S |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | logic: RTL and synthesised gates in Icarus | one run, no corner | met | S |
 | Sequencer routing violations | at most 0 | 0 |  | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
 | Sequencer setup slack, slow and fast | at least 0 | 18.457 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
 | Sequencer hold slack, slow and fast | at least 0 | 0.1452 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
-| IIP3 less that with Maux off | at least 8 (stretch) | 11.202 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | met on the schematic (stretch) | S |
+| IIP3 less that with Maux off | at least 8 (stretch) | 9.2393 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | met on the schematic (stretch) | S |
 | Input 1 dB compression point | at least -14 (stretch) | - | dBm | - | - | the 5 corners | not measured (stretch) | S |
-| READY less gain settling, 100 us supply ramp | at least 0 | 4618.2 | ns | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| RFIN DC level, EN low, 85 C | at least -10, at most 10 | -6.8307e-13 | mV | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
-| Stability mu with 1 nH bond wires | at least 1 | 1.591 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Aux bias error from mismatch, mean +- 3 sigma | at least -13.8, at most 13.8 | -11.21 | mV | tt, 3sigma of 24 samples | lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 3.8409 | dB | ss_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | missed on the schematic | S |
-| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 8 | 10.24 | dB | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 3 | 5.5038 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | -0.92081 | dBm | ss_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | missed on the schematic | S |
-| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.18414 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.5789 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.4 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -14.487 | dB | ss_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| supply power with EN high, settled, extracted core | at most 5 | 4.583 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| IIP3, whole circuit, recorded codes | at least -5 | 0.61 | dBm | ss_cold, code 2 | lna_core extracted, the rest schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
-| IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 10.24 | dB | tt | lna_core extracted, the rest schematic | tt | printed by agree | S |
-| IIP3, whole circuit, mismatch samples | at least -5 | 1.94 | dBm | tt, sample 20 | lna_core extracted, the rest schematic | tt, 24 of 24 samples ran | record | M |
+| READY less gain settling, 100 us supply ramp | at least 0 | 1285.9 | ns | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| RFIN DC level, EN low, 85 C | at least -10, at most 10 | 1.0875e-13 | mV | tt temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| Stability mu with 1 nH bond wires | at least 1 | 1.5463 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Aux bias error from mismatch, mean +- 3 sigma | at least -6.3, at most 6.3 | -12.072 | mV | tt, 3sigma of 24 samples | lna_core extracted, the rest schematic | tt, 24 mismatch samples | missed on the schematic | S |
+| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 6.6241 | dB | ff_hot | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 13 | 15.393 | dB | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 8 | 11.032 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3862 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.52673 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.571 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.84 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -13.354 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| supply power with EN high, settled, extracted core | at most 5 | 4.8836 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
+| IIP3, whole circuit, recorded codes | at least -5 | 5.45 | dBm | ff_cold, code 4 | lna_core extracted, the rest schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
+| IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 15.39 | dB | tt | lna_core extracted, the rest schematic | tt | printed by agree | S |
+| IIP3, whole circuit, mismatch samples | at least -5 | 3.32 | dBm | tt, sample 17 | lna_core extracted, the rest schematic | tt, 24 of 24 samples ran | record | M |
 
-Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2; its verdict was SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 6704b57 with uncommitted changes, extracted core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-22, commit 6704b57, extracted core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
+Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f; its verdict was SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-23, commit 74a0420, extracted core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-23, commit 39e703c, extracted core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
 <!-- /results -->
 
 ## Curves
@@ -162,13 +162,13 @@ table gives the recorded code of each corner and what it costs against the other
 <!-- trim -->
 | Corner | Recorded code | TRIM2..0 | IIP3 at the code (dBm) | IIP3 over codes 0 to 7 (dBm) | IIP3 with Maux off (dBm) |
 |---|---|---|---|---|---|
-| tt | 0 | 000 | 5.50 | -1.19 to 5.50 | -4.74 |
-| ss_cold | 2 | 010 | 0.61 | -0.97 to 0.61 | -4.63 |
-| ss_hot | 2 | 010 | 2.07 | -1.86 to 3.08 | -4.82 |
-| ff_cold | 0 | 000 | 6.03 | -0.46 to 6.27 | -4.69 |
-| ff_hot | 0 | 000 | 2.40 | -1.13 to 2.40 | -3.94 |
+| tt | 3 | 011 | 11.03 | 2.30 to 11.03 | -4.36 |
+| ss_cold | 4 | 100 | 7.00 | 3.11 to 8.26 | -5.25 |
+| ss_hot | 4 | 100 | 7.04 | 1.01 to 7.04 | -4.38 |
+| ff_cold | 4 | 100 | 5.45 | 1.47 to 6.30 | -4.48 |
+| ff_hot | 4 | 100 | 6.49 | 2.24 to 7.08 | -2.54 |
 
-From the trim search, `make trim` (trim/pick.py), 2026-12-22, commit 6704b57 with uncommitted changes, extracted core (runs/trim.md), whose codes trim/codes.spice sets.
+From the trim search, `make trim` (trim/pick.py), 2026-12-23, commit 74a0420, extracted core (runs/trim.md), whose codes trim/codes.spice sets.
 <!-- /trim -->
 
 In run T the trim moves IIP3 by 5 to 9 dB at every corner, and tt's peak is sharp: one code
@@ -217,26 +217,26 @@ simulation against these runs.
 <!-- bring-up -->
 | Corner | Process | VDD (V) | Temperature (C) | R and C | Main branch (mA) | Bias start (ns) | Gain settled (ns) | READY (ns) | Off current, same at 85 C (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | nominal | 1.795 | 114 | 172 | 1470 | 0.233 |
-| ss_cold | ss | 1.62 | -20 | high R, high C | 1.331 | 148 | 238 | 1533 | 0.209 |
-| ss_hot | ss | 1.62 | 85 | high R, high C | 1.927 | 177 | 238 | 1533 | 0.209 |
-| ff_cold | ff | 1.98 | -20 | low R, low C | 1.700 | 70 | 123 | 1439 | 0.314 |
-| ff_hot | ff | 1.98 | 85 | low R, low C | 2.540 | 96 | 131 | 1439 | 0.314 |
+| tt | tt | 1.8 | 27 | nominal | 1.799 | 148 | 389 | 1439 | 0.273 |
+| ss_cold | ss | 1.62 | -20 | high R, high C | 1.884 | 153 | 471 | 1501 | 0.213 |
+| ss_hot | ss | 1.62 | 85 | high R, high C | 1.810 | 191 | 492 | 1470 | 0.213 |
+| ff_cold | ff | 1.98 | -20 | low R, low C | 1.771 | 117 | 287 | 1408 | 0.330 |
+| ff_hot | ff | 1.98 | 85 | low R, low C | 1.816 | 161 | 279 | 1408 | 0.330 |
 
 | Net at tt, EN high | DC level (V) |
 |---|---|
 | VDD | 1.800 |
-| RFOUT | 1.751 |
-| VB_MAIN (and G) | 0.844 |
+| RFOUT | 1.744 |
+| VB_MAIN (and G) | 0.845 |
 | S (Mmain's source) | 0.002 |
-| VREP | 0.694 |
-| VB_AUX (and GA) | 0.694 |
+| VREP | 0.704 |
+| VB_AUX (and GA) | 0.711 |
 | CASG | 1.340 |
 | POK | 1.800 |
 
-At tt the macro draws 2.55 mA (4.58 mW at 1.8 V, supply bench), of which 1.80 mA is the main branch.
+At tt the macro draws 2.71 mA (4.88 mW at 1.8 V, supply bench), of which 1.80 mA is the main branch.
 
-All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
+All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
 <!-- /bring-up -->
 
 ## Package and board
@@ -248,13 +248,13 @@ Ls. The table gives the bond-wire case that the ac and stab benches run at each 
 <!-- package -->
 | Corner | Gain, least in band (dB) | S11, worst in band (dB) | mu, 0.1 to 10 GHz |
 |---|---|---|---|
-| tt | 19.13 | -8.96 | 1.65 |
-| ss_cold | 18.85 | -10.58 | 1.68 |
-| ss_hot | 19.43 | -10.23 | 1.59 |
-| ff_cold | 17.90 | -7.37 | 1.64 |
-| ff_hot | 18.44 | -7.09 | 1.61 |
+| tt | 20.33 | -8.88 | 1.62 |
+| ss_cold | 20.81 | -9.55 | 1.56 |
+| ss_hot | 20.41 | -9.94 | 1.55 |
+| ff_cold | 19.06 | -7.61 | 1.63 |
+| ff_hot | 18.98 | -7.96 | 1.68 |
 
-From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-22 20:19 UTC, commit 5fa00c2: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 stays within the bare macro's limit of -7 dB.
+From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 stays within the bare macro's limit of -7 dB.
 <!-- /package -->
 
 ## Noise

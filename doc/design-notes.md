@@ -741,7 +741,8 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     through 20 kohm on either side settled Mmain's current within 5% only 1.6 us after EN at
     ss_cold in the review's scratch deck; Rbm and Rba are now 10 kohm, and the wake bench gives
     settle_ns 492 and READY 1010 ns after settling at ss_cold (`signoff sim
-    signoff/hualna.toml wake --corner ss_cold`, 2026-12-23). NF at ss_hot rises to 3.48 dB.
+    signoff/hualna.toml wake --corner ss_cold`, 2026-12-23). NF at ss_hot is 3.57 dB in the
+    clean-clone run at 2c0469f (runs/signoff.md), against 3.58 dB before the change.
 75. **agree's start state follows the corner.** The new bias nodes moved by up to 0.6 V over the
     corners, and with start values tied to VDD Newton failed at ss_cold, which voided every
     ss_cold run of the first trim search. The nodesets now come from each corner's settled
@@ -756,7 +757,10 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     below it, and a point that nothing solves gives no figure. Newton alone from these values
     still missed several points at tt, ff_cold and ss_cold, and a failed Newton-only try prints
     an ngspice error that voids the run, so the deck does not try Newton on its own as agree
-    does. `reset` also drops `option klu` and `optran`, so both are set again after it.
+    does. `reset` also drops `option klu` and `optran`, so both are set again after it. At
+    ss_cold every point still needed dynamic gmin stepping (the nodesets were fitted at tt and
+    leave out the threshold-referenced branch), and the resets raise the bench's CPU from 1040
+    to 1660 s over the five corners (clean-clone run at 2c0469f, runs/signoff.md).
 77. **The result on transistors** (`make trim`, runs/trim.md, extracted core, 2026-12-23). At
     the recorded codes:
 
