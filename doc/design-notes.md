@@ -737,7 +737,8 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     Mmain at 1.74 mA (supply): Maux carries about 0.7 mA, and the 8-unit replica's 250 uA came
     out at 273 uA. IREP is now 100 uA (116 uA as built), near Maux's density, and one string
     unit in the replica's current path lifts the string's top 34 mV above VREP, so the codes
-    still straddle tt's best bias; the four fixed units of the plan went. The 8 pF Caux charged
+    still straddle tt's best bias; the four fixed units of the plan went. The string of item 59
+    now hangs from that lifted node (IREP), and code 0 sits 34 mV above VREP at tt. The 8 pF Caux charged
     through 20 kohm on either side settled Mmain's current within 5% only 1.6 us after EN at
     ss_cold in the review's scratch deck; Rbm and Rba are now 10 kohm, and the wake bench gives
     settle_ns 492 and READY 1010 ns after settling at ss_cold (`signoff sim
