@@ -44,6 +44,7 @@ print irep_ua
 print ioff_ua
 
 * check for a dead bias
+* Code 0 lies about 41 mV above VREP, so the offset may be negative.
 let ok_rep = (irep_ua gt 50) and (irep_ua lt 200)
 let ok_off = (ioff_ua gt 5) and (ioff_ua lt 20)
 let ok_vb = (offset_mv gt -60) and (offset_mv lt 120) and (vb_aux_mv gt 300) and (vb_aux_mv lt 1000)

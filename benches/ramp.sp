@@ -23,7 +23,8 @@ Brdy rdy 0 V = v(VDD) > 0.9 ? v(READY) - 0.5*v(VDD) - 0.05 : -0.05
 * start each gain point's bias in its settled state at that supply
 * The values come from settled operating points at tt, 1.0 to 1.8 V. Below 1.4 V the pfet mirrors
 * run out of headroom, so their drops shrink toward VDD, and X and then POK switch off. Every value
-* is zero while vsup is 0, as at the ramp's first point.
+* is zero while vsup is 0, as at the ramp's first point. The threshold-referenced branch has no
+* values here, so gmin stepping finishes its points.
 .param von = {vsup > 0.5 ? 1 : 0}
 .param xon = {vsup > 1.3 ? 1 : 0}
 .param pokon = {vsup > 1.55 ? 1 : 0}

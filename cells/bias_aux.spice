@@ -14,7 +14,7 @@ XMS sk IOFF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58
 XMCL IOFF enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lift the string's top above VREP
-* RT0: one unit carries the replica's current, 34 mV at tt, so tt's best bias falls near code 3
+* RT0: one unit carries the replica's 106 uA, 41 mV at tt, so tt's best bias falls on code 3
 XRT0 IREP VREP VSS sky130_fd_pr__res_high_po w=2.85 l=2.11
 
 * drop 3 units a code from the top

@@ -107,7 +107,7 @@ XDCL sdr enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XNBCL nb enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDU pg EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* IREP: 10 x P2, 100 uA into the replica, Maux's density in its 8 units
+* IREP: 10 x P2, 116 uA as built into the replica's 8 units, near Maux's 3.2 uA/um
 XRSR VDD sr VSS sky130_fd_pr__res_high_po w=5.73 l=20.05
 XPREP pr vgp sr VDD sky130_fd_pr__pfet_01v8 W=100 L=0.35 nf=50 ad=14.5 as=14.62 pd=114.5 ps=115.4
 XPREPC IREP vcp pr VDD sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=50 ad=14.5 as=14.62 pd=114.5 ps=115.4

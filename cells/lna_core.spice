@@ -2,7 +2,7 @@
 .subckt lna_core G GA S RFOUT CASG VB_MAIN VREP VB_AUX EN VDD VSS SA
 
 * Every 4 um unit is its own instance to keep its own mismatch draw.
-* Mmain: 96 um at 1.78 mA, K3 compressive at every corner
+* Mmain: 96 um at 1.80 mA (1.78 to 1.89 mA over the corners), K3 compressive at every corner
 XMm1 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm2 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm3 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -28,8 +28,8 @@ XMm22 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 
 XMm23 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMm24 X G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Maux: 224 um, 56 units, so that its IM3 passes the main stage's at every corner with a
-* constant main current and an 8 pF Caux; source on the tap SA
+* Maux: 224 um, 56 units, its IM3 peaking at 1.05 to 1.07 of the main stage's (tt, ss_hot,
+* ff_cold) with a constant main current and an 8 pF Caux; about 3.2 uA/um at tt, source on SA
 XMa1 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa2 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa3 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
@@ -87,8 +87,8 @@ XMa54 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.1
 XMa55 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMa56 X GA SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
-* Mrep: 8 units at 250 uA, 7.8 uA/um, so VREP sits 40 to 90 mV above Maux's best bias;
-* interleaved with Maux and sharing its source node SA
+* Mrep: 8 units at 116 uA, 3.6 uA/um, near Maux's density, interleaved with Maux and
+* sharing its source node SA
 XMr1 VREP VREP SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr2 VREP VREP SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XMr3 VREP VREP SA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16

@@ -11,7 +11,7 @@ XRin RFIN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XCgsx G S sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 * bias the main gate
-* Rbm: 10 kohm, 25x the gate's resonant impedance, settles the 8 pF Caux in about 0.3 us
+* Rbm: 10 kohm, 25x the gate's resonant impedance; with Rba, 160 ns on the 8 pF Caux
 XRbm VB_MAIN G VSS sky130_fd_pr__res_high_po w=0.35 l=9.5
 * Cvbm: 1 pF filters the mirror diode's and Rbm's noise
 XCvbm VB_MAIN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

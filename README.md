@@ -33,7 +33,7 @@ script, and every bench simulates its extraction. The wake sequencer is SystemVe
         └── bias_beta: weak-inversion beta multiplier (PTAT), DC start-up, I_MAIN 48 µA
             (PTAT plus an lvt-pfet threshold-referenced current), I_REP 100 µA, I_OFF 10 µA,
             CASG, POK (bias and supply good)
-            bias_aux: one unit lifting the string 34 mV above VREP, then a 21-unit res_high_po
+            bias_aux: one unit lifting the string 41 mV above VREP, then a 21-unit res_high_po
             string, 3-bit trim decoded by nfet switches, 11.4 mV/code at tt
  EN ──── power-down of every bias; VB_MAIN, VB_AUX, CASG pulled to VSS
  EN, POK, CLK ── wake_seq: clock gate (run and not READY), 2-flop synchroniser, count 40 → READY
@@ -66,7 +66,7 @@ The technique on transistors, on the extracted core at the recorded trim codes (
 `make trim`, 2026-12-23): two -30 dBm tones at 2.440 and 2.450 GHz give an IIP3 of +11.03 dBm
 at tt, 15.4 dB above the same stage with Maux off (-4.36 dBm). The other corners give +7.00
 (ss_cold), +7.04 (ss_hot), +5.45 (ff_cold) and +6.49 dBm (ff_hot), 9.0 to 12.3 dB above their
-aux-off stages. The trim moves IIP3 by 5 to 9 dB over its codes at every corner. ss_cold's best
+aux-off stages. The trim moves IIP3 by 4.8 to 8.7 dB over its codes. ss_cold's best
 code is 2 and ss_hot's 4, ff_cold's 7 and ff_hot's 3, so the shared code of each process sits
 up to three codes from one of its optima (signoff/pending, trim_centre; design note 77). Over
 24 fixed-seed mismatch samples at tt the worst IIP3 is +3.32 dBm, the mean +8.39 dBm and the

@@ -149,7 +149,7 @@ after EN rises, and READY is drawn scaled below it.*
 ## Trim
 
 The trim sets VB_AUX to the replica's VREP plus one resistor unit of the replica's current
-(34 mV at 27 C) less three units of I_OFF a code (about 11.4 mV a code at 27 C), so code 3 sits
+(41 mV at 27 C) less three units of I_OFF a code (about 11.4 mV a code at 27 C), so code 3 sits
 near VREP and a higher code lowers Maux's bias. Both terms are proportional to absolute
 temperature, because the currents that set them are copies of the beta multiplier's.
 
@@ -171,7 +171,7 @@ table gives the recorded code of each corner and what it costs against the other
 From the trim search, `make trim` (trim/pick.py), 2026-12-23, commit 74a0420, extracted core (runs/trim.md), whose codes trim/codes.spice sets.
 <!-- /trim -->
 
-In run T the trim moves IIP3 by 5 to 9 dB at every corner, and tt's peak is sharp: one code
+In run T the trim moves IIP3 by 4.8 to 8.7 dB over its codes, and tt's peak is sharp: one code
 either side of code 3 costs about 3 dB. The cold and hot corners of a process do not share
 their best code. ss_cold is best at code 2 and ss_hot at 4, ff_cold at 7 and ff_hot at 3, so
 a part trimmed at one temperature loses 1 to 2 dB at the other.

@@ -719,7 +719,8 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     resistor corner. The sense runs from the core's own current, so it has no zero-current
     state and needs no start-up of its own. Mmain then carries 1.80 mA at tt and 1.78 to
     1.89 mA at the other corners, against 1.33 to 2.54 mA before (`signoff sim
-    signoff/hualna.toml supply` and an op deck at the five corners, 2026-12-23, old core).
+    signoff/hualna.toml supply` and a scratch op deck outside the repository at the five
+    corners, 2026-12-23, on the core of 8925f61).
     The new branches draw 19.7 uA at tt. On the way:
     - a standard pfet PD above NC left NC 0.13 V at ss -20 C and 1.46 V, and IMAIN fell 5%;
       PD and PX are lvt at L = 1 um, which leak picoamps with Vsg at 0;
@@ -736,9 +737,10 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
 74. **Power and settling, from the review.** The plan's first build drew 5.06 mW at tt with
     Mmain at 1.74 mA (supply): Maux carries about 0.7 mA, and the 8-unit replica's 250 uA came
     out at 273 uA. IREP is now 100 uA (116 uA as built), near Maux's density, and one string
-    unit in the replica's current path lifts the string's top 34 mV above VREP, so the codes
+    unit in the replica's current path lifts the string's top 41 mV above VREP, so the codes
     still straddle tt's best bias; the four fixed units of the plan went. The string of item 59
-    now hangs from that lifted node (IREP), and code 0 sits 34 mV above VREP at tt. The 8 pF Caux charged
+    now hangs from that lifted node (IREP), and code 0 sits 41 mV above VREP at tt (auxbias at
+    tt, code 3: VB_AUX 6.5 mV above VREP, 2026-12-23). The 8 pF Caux charged
     through 20 kohm on either side settled Mmain's current within 5% only 1.6 us after EN at
     ss_cold in the review's scratch deck; Rbm and Rba are now 10 kohm, and the wake bench gives
     settle_ns 492 and READY 1010 ns after settling at ss_cold (`signoff sim
