@@ -288,7 +288,9 @@ built.
        The row stays open: the spread is Mrep's and Maux's threshold mismatch, and the
        transistors' own two-tone over the same seeds is the figure that matters
      - auxbias over 24 samples at tt: -12.1 to +9.1 mV at 3 sigma against +-6.3 mV; `make
-       mismatch`: worst die +3.32 dBm. Open (pending aux_bias_mismatch)
+       mismatch`: worst die +3.32 dBm. Three attempts over 96 samples (design note 80), best
+       sigma 2.31 mV (32 replica units and a better-matched beta multiplier, not built): out
+       of reach for a replica. Open (pending aux_bias_mismatch)
    * - N6
      - NF at ss_hot 3.41 dB against 3.7 dB (7.8% margin) with Mmain 10% low
      - medium

@@ -85,7 +85,8 @@ locked agreement row stands on signoff/pending with three recorded attempts (des
 A clean-clone `.ci/run` with an empty HOME took 1352 s (23 minutes) on 8 cores of the
 development machine at commit 2c0469f (2026-12-23), with SIGNOFF PASS on signoff/lna_core.toml
 and SIGNOFF OPEN on signoff/hualna.toml, whose two failed rows (the model's agreement and the
-aux-bias error over mismatch) stand on signoff/pending. Its 6049 CPU seconds of simulation need
+aux-bias error over mismatch) stand on signoff/pending, each with three recorded attempts
+(design notes 78 and 80). Its 6049 CPU seconds of simulation need
 at least 12.6 minutes on 8 cores and 50 on 2 at that day's speed (runs/signoff.md). The ramp
 bench now costs 1660 of them (1040 before), because each of its gain points re-reads the deck
 to start from nodesets at its own supply, and the model 1360; the 30-minute aim stays open for

@@ -817,3 +817,25 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     the cancellation there is not recorded. One noise run (ff, high R and C, 85 C) converged
     only through ngspice's transient operating point; its NF, 3.51 dB, is in line with the
     other crossings.
+80. **The aux bias's mismatch** (`signoff sim signoff/hualna.toml auxbias --corner tt
+    --samples 96` on scratch copies of the schematic, 2026-12-23; the auxbias row itself runs 24
+    samples). The error is VREP less the offset less the gate voltage at which Maux carries
+    its intended current, and over 96 samples of the built circuit its sigma is 3.61 mV: the
+    8-unit replica's own threshold (about 2.2 mV), IREP's spread of 2.3% through the replica's
+    Vgs (about 1.1 mV), Maux's own threshold over 56 units (vg_int, 1.41 mV) and the offset's
+    resistors and sink (1.01 mV). The bound, 6.3 mV at 3 sigma, needs a sigma near 2 mV.
+    Attempts, each judged on the same 96 samples (the mean moves with the replica's density
+    and a code or RT0 puts it back, so the sigma is the figure):
+    - Mrep 16 units at the same 116 uA (eight places more than the array has): sigma 3.24 mV;
+    - the beta multiplier's M1, M2 and NCP at L = 2 um and its pfet mirrors (P1, P2, PMAIN,
+      PREP, POFS, PCAS) at L = 0.7 um, widths doubled: IREP's spread falls to 1.2% and the
+      sigma to 3.08 mV;
+    - both: 2.64 mV; and with 32 replica units, which the array has no room for: 2.31 mV,
+      or -6.9 to +6.9 mV about a centred mean.
+    Maux's own threshold (1.3 to 1.4 mV) and the offset (0.9 mV) stay in every replica scheme,
+    so a replica cannot bring the error within 6.3 mV at 3 sigma. Two routes remain: set the
+    code on each part, as the datasheet's trim procedure already allows, which leaves at most
+    half a code (5.7 mV) on every die; or a servo that senses Maux's own current. Neither is
+    built; the row stays on signoff/pending with the built circuit's figure, and none of the
+    attempts is built, since the best of them still misses the bound and each costs area or
+    the array's dummies.
