@@ -18,7 +18,7 @@ extract-bias-aux: $(BIAS_AUX_EXTRACT)
 
 layout-bias-aux-all: layout-bias-aux extract-bias-aux
 
-# Built with the core wherever both files are included
+# Build it with the core's layout-all wherever both files are included
 layout-all: layout-bias-aux-all
 
 # Magic drops to its prompt after a script error, so stdin is closed and the GDS is checked.

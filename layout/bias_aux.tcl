@@ -67,7 +67,7 @@ proc device {cell kind params} {
     save $cell
 }
 
-# Substrate or well tap: diffusion, contacts, li and metal1
+# Draw a substrate or well tap up to metal1
 proc tap {diffusion contact x1 y1 x2 y2} {
     rect $diffusion $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
@@ -127,7 +127,8 @@ set clamp_x 35.2
 set mirror_x 40.0
 set mirror_y -8.0
 
-# Outline: substrate ring, with a tap between the string and the switches
+# Substrate ring, with a tap between the string and the switches
+# The ring and the tap keep 0.6 um from the poly resistors.
 set ring_left -2.435
 set ring_right [expr {[res_x 23] + 1.425 + 0.6 + 0.41}]
 set ring_bottom -11.21
@@ -170,7 +171,8 @@ tap psd psc [expr {$ring_right - 0.41}] $ring_bottom $ring_right $ring_top
 tap psd psc $ring_left $mid_tap_y $ring_right [expr {$mid_tap_y + 0.41}]
 
 # Switch tree
-# name: centre x, drain side (-1 left, +1 right), drain net's level, source net's level
+# Each switch gives its centre, its drain side (-1 left, +1 right), the levels of its drain
+# and source nets and its gate track.
 puts "bias_aux: placing the switch tree"
 set switches {}
 for {set pair 0} {$pair < 4} {incr pair} {
