@@ -15,15 +15,31 @@ Vclk clks 0 pulse(0 {vdd} 7n 100p 100p {15.625n-100p} 31.25n)
 Rclk clks CLK 100
 .save v(RFOUT) v(RFIN) v(EN) v(READY) v(xdut.xls.m) v(xdut.sa) v(VSSM)
 .control
-option reltol=1e-4 klu
+option klu
 
 * run one transient, as d_cosim cannot run twice
-* READY can take 1.6 us after EN, and the gain is read over the last 100 ns.
-tran 10p 2.0u 0 10p
+* READY can take 1.6 us after EN. The run stops once READY has risen and goes on for the
+* 100 ns over which the gain is read, so its length follows the corner.
+* A 20 ps step at the default reltol reads the gain 0.11 dB under a 10 ps step at reltol 1e-4
+* and costs about half as much; settling and READY do not move.
+stop when v(READY) > 0.8
+tran 10p 2.0u 0 20p
+let t_stop = time[length(time) - 1]
+let t_end = t_stop + 120n
+set t_end_set = $&t_end
+if t_stop < 1.99u
+  delete all
+  stop when time > $t_end_set
+  resume
+end
 
 * check the final main branch current
+let t_last = time[length(time) - 1]
+let t_from = t_last - 100n
+set t_from_set = $&t_from
+set t_last_set = $&t_last
 let imain = (v(xdut.xls.m) - v(xdut.sa)) / (2*pi*2.44e9*0.24e-9/10)
-meas tran imain_end avg imain from=1.9u to=2.0u
+meas tran imain_end avg imain from=$t_from_set to=$t_last_set
 let imain_ma = imain_end*1e3
 print imain_ma
 if imain_end > 0.9e-3

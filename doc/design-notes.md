@@ -839,3 +839,36 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     built; the row stays on signoff/pending with the built circuit's figure, and none of the
     attempts is built, since the best of them still misses the bound and each costs area or
     the array's dummies.
+
+## Drawn bias blocks and cheaper benches
+
+81. **bias_aux drawn.** The 22 string units and two dummies tied to VSS sit in one row at a
+    3.33 um pitch, every unit the same 2.85 by 2.11 um res_high_po cell in one orientation,
+    joined alternately at top and bottom. The 14 tree switches sit under their taps, with the
+    tree's nodes on metal2 above them, and MD and MS share their source as the two fingers of
+    one device. The cell is 81.7 by 23.4 um. Its smallest trim step after extraction is
+    9.64 mV at ss_cold and 11.34 mV at tt, equal to the schematic's to four digits (`signoff
+    run signoff/bias_aux.toml -j 2`, 2026-12-23). In the first draft each inverter's gates
+    were joined by a narrow poly strip that started below the nfet heads, which left 0.165 um
+    notches beside the heads (poly.2) and came 0.05 um from IEN's diffusion (poly.4); the strip
+    now covers the full head width. A metal1 pad under minimum area on EN and a metal3 notch at
+    the sink's jog were also mended.
+82. **Magic drops the resistors after a DRC.** A Magic session that runs `drc check` in the
+    full style and then `extract all` wrote none of the 24 res_high_po units, while every MOS
+    device was there. DRC and extraction run in separate Magic sessions; signoff's own LVS is
+    not affected.
+83. **A cheaper wake bench.** The wake transient ran to 2.0 us at a 10 ps step and reltol 1e-4,
+    about 370 CPU s a corner (1852 over the five in the clean-clone run at 2c0469f). It now
+    stops when READY rises and runs on for the 120 ns in which the gain is read, and it steps at
+    20 ps at the default reltol. Each change was tried alone at tt in scratch copies
+    (2026-12-23, the machine shared with other runs, so the figures compare only with each
+    other): the old bench 355 s, gain 16.888 dB; the early stop alone about 290 s; the early
+    stop at the default reltol and 10 ps 237 s, 16.892 dB; and at 20 ps 134 s, 16.782 dB.
+    Settling (389.3 ns) and READY (1438.9 ns) did not move in any of them. Raising ngspice's
+    time-step tolerance, which it lowers to 1 for the sequencer's XSPICE devices, to 7 (`set
+    xtrtol=7`) gave 137 s too, but stopped with "timestep too small" at a CLK edge at a 10 ps
+    step, so it is not used. Gating the tone off between settling and READY saved only a third.
+    Over the five corners the new bench takes 703 CPU s, 127 to 149 s a corner, and gives
+    settling 279 to 488 ns, gain 15.96 to 16.99 dB and READY 982 to 1129 ns after settling
+    (`signoff sim signoff/hualna.toml wake -j 3`, 2026-12-23, with bias_aux extracted).
+
