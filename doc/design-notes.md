@@ -862,7 +862,7 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     stops when READY rises and runs on for the 120 ns in which the gain is read, and it steps at
     20 ps at the default reltol. Each change was tried alone at tt in scratch copies
     (2026-12-23, the machine shared with other runs, so the figures compare only with each
-    other): the old bench 355 s, gain 16.888 dB; the early stop alone about 290 s; the early
+    other): the old bench 355 s, gain 16.888 dB; the early stop alone 353 s (run beside more jobs); the early
     stop at the default reltol and 10 ps 237 s, 16.892 dB; and at 20 ps 134 s, 16.782 dB.
     Settling (389.3 ns) and READY (1438.9 ns) did not move in any of them. Raising ngspice's
     time-step tolerance, which it lowers to 1 for the sequencer's XSPICE devices, to 7 (`set
