@@ -57,8 +57,6 @@ proc via3 {x y} {
     box_at via3 $x $y 0.32 0.32
 }
 
-proc mcon {x y} {box_at mcon $x $y 0.17 0.17}
-
 proc place {cell x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
@@ -178,8 +176,7 @@ proc mos_cell {kind w l nf} {
     dict set cell_geometry $cell [dict create kind mos stripes $stripes heads $head_list \
         diff [list $dx1 $dy1 $dx2 $dy2] gate_x [list $gx1 $gx2] \
         bar [list $bar_low [expr {$hy2 + 0.08}]] \
-        outline [list $ax1 $ay1 $ax2 [expr {max($ay2, $hy2 + 0.08)}]] \
-        pfet [string match *pfet* $kind] lvt [string match *lvt* $kind]]
+        outline [list $ax1 $ay1 $ax2 [expr {max($ay2, $hy2 + 0.08)}]]]
     return $cell
 }
 
@@ -426,85 +423,75 @@ proc pack_group {intervals} {
     list $placed [llength $rows_end]
 }
 
-proc channel_pack {lower_stubs upper_stubs} {
+# Span of a net's track over its stubs, reaching the nearest router column if none fits
+proc track_span {net stubs} {
     global grid_pitch
+    set xs [lmap stub $stubs {expr {[lindex $stub 3] eq $net ? [lindex $stub 0] : [continue]}}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    if {![grid_column_in $x1 $x2]} {
+        set column [expr {round(($x1 + $x2) / 2.0 / $grid_pitch) * $grid_pitch}]
+        set x1 [expr {min($x1, $column - 0.25)}]
+        set x2 [expr {max($x2, $column + 0.25)}]
+    }
+    list $net $x1 $x2
+}
+
+proc channel_pack {lower_stubs upper_stubs} {
     set lower_nets [lsort -unique [lmap stub $lower_stubs {lindex $stub 3}]]
     set upper_nets [lsort -unique [lmap stub $upper_stubs {lindex $stub 3}]]
     set groups [dict create lower {} both {} upper {}]
     foreach net [lsort -unique [concat $lower_nets $upper_nets]] {
         set group [expr {$net in $lower_nets ? ($net in $upper_nets ? "both" : "lower") : "upper"}]
-        set xs {}
-        foreach stub [concat $lower_stubs $upper_stubs] {
-            if {[lindex $stub 3] eq $net} {lappend xs [lindex $stub 0]}
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-
-        # Reach the nearest router column if none fits
-        if {![grid_column_in $x1 $x2]} {
-            set column [expr {round(($x1 + $x2) / 2.0 / $grid_pitch) * $grid_pitch}]
-            set x1 [expr {min($x1, $column - 0.25)}]
-            set x2 [expr {max($x2, $column + 0.25)}]
-        }
-        dict lappend groups $group [list $net $x1 $x2]
+        dict lappend groups $group [track_span $net [concat $lower_stubs $upper_stubs]]
     }
-    # Order the nets seen from both sides: where a stub from below meets one from above at the
-    # same place, the lower one's track must lie below the upper one's
+
+    # Order the nets seen from both sides
+    # Where a stub from below and one from above meet, the lower one's track must lie below.
     set both [dict get $groups both]
-    set after [dict create]
+    set below [dict create]
     foreach item $both {
-        dict set after [lindex $item 0] {}
+        dict set below [lindex $item 0] {}
     }
     foreach lower $lower_stubs {
         foreach upper $upper_stubs {
             set a [lindex $lower 3]
             set b [lindex $upper 3]
-            if {$a ne $b && [dict exists $after $a] && [dict exists $after $b] && \
-                    abs([lindex $lower 0] - [lindex $upper 0]) < 0.39} {
-                dict lappend after $b $a
+            if {$a ne $b && [dict exists $below $a] && [dict exists $below $b] && \
+                    abs([lindex $lower 0] - [lindex $upper 0]) < 0.41} {
+                dict lappend below $b $a
             }
         }
     }
     set ordered {}
-    while {[dict size $after] > 0} {
-        set ready {}
-        dict for {net below} $after {
-            if {[llength [lmap other $below {expr {[dict exists $after $other] ? $other : [continue]}}]] == 0} {
-                lappend ready $net
-            }
-        }
-        # Nets that cross each other get a track on each side, for the router to join
+    while {[dict size $below] > 0} {
+        set ready [lsort [dict keys [dict filter $below script {net others} {
+            expr {[llength [lmap other $others {expr {[dict exists $below $other] ? $other : [continue]}}]] == 0}
+        }]]]
+
+        # Give nets that cross each other a track on each side, for the router to join
         if {[llength $ready] == 0} {
-            foreach net [dict keys $after] {
-                set item [lsearch -inline -index 0 $both $net]
-                set both [lsearch -all -inline -not -index 0 $both $net]
-                foreach side {lower upper} stubs [list $lower_stubs $upper_stubs] {
-                    set xs [lmap stub $stubs {expr {[lindex $stub 3] eq $net ? [lindex $stub 0] : [continue]}}]
-                    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-                    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-                    if {![grid_column_in $x1 $x2]} {
-                        set column [expr {round(($x1 + $x2) / 2.0 / $grid_pitch) * $grid_pitch}]
-                        set x1 [expr {min($x1, $column - 0.25)}]
-                        set x2 [expr {max($x2, $column + 0.25)}]
-                    }
-                    dict lappend groups $side [list $net $x1 $x2]
-                }
+            foreach net [dict keys $below] {
+                dict lappend groups lower [track_span $net $lower_stubs]
+                dict lappend groups upper [track_span $net $upper_stubs]
             }
             break
         }
-        foreach net [lsort $ready] {
-            lappend ordered $net
-            dict unset after $net
+        foreach net $ready {
+            lappend ordered [lsearch -inline -index 0 $both $net]
+            dict unset below $net
         }
     }
+    dict set groups both $ordered
 
+    # Number the tracks from the bottom; the two-sided nets take one track each, in order
     set tracks {}
     set base 0
     foreach group {lower both upper} {
         if {$group eq "both"} {
-            foreach net $ordered {
-                set item [lsearch -inline -index 0 $both $net]
-                lappend tracks [list $net [lindex $item 1] [lindex $item 2] $base both]
+            foreach item $ordered {
+                lassign $item net x1 x2
+                lappend tracks [list $net $x1 $x2 $base both]
                 incr base
             }
             continue
@@ -704,10 +691,10 @@ proc occupy {ids net} {
 proc draw_entry {entry id} {
     global grid_pitch drawn_entries
     lassign $entry type nodes place
-    if {$type ne "via" || [info exists drawn_entries($nodes)]} {
+    if {$type ne "via" || [info exists drawn_entries($place)]} {
         return
     }
-    set drawn_entries($nodes) 1
+    set drawn_entries($place) 1
     lassign $place x y
     set span {}
     foreach node $nodes {
@@ -882,25 +869,25 @@ proc route_net {net pins} {
     }
 }
 
-# Hold one entry for each pin, fewest entries first, then route the nets
-proc route_all {order} {
-    global router_pins occupied claimed
-    set by_net [dict create]
+# Hold one entry for each pin, fewest entries first and the middle one where it is free
+proc hold_entries {} {
+    global router_pins claimed
     foreach pin $router_pins {
-        dict lappend by_net [lindex $pin 0] $pin
-    }
-    set pins_by_count [lsort -integer -index 1 [lmap pin $router_pins {list $pin [llength [pin_entries $pin]]}]]
-    foreach item $pins_by_count {
-        lassign $item pin count
-        set net [lindex $pin 0]
-        set held 0
         foreach entry [pin_entries $pin] {
             foreach id [entry_nodes $entry] {
-                if {![info exists claimed($id)]} {set claimed($id) $net}
+                if {![info exists claimed($id)]} {set claimed($id) [lindex $pin 0]}
             }
         }
-        foreach entry [pin_entries $pin] {
-            if {[entry_free $entry $net]} {
+    }
+    foreach item [lsort -integer -index 1 [lmap pin $router_pins {list $pin [llength [pin_entries $pin]]}]] {
+        lassign $item pin count
+        set net [lindex $pin 0]
+        set entries [pin_entries $pin]
+        set middle [expr {$count / 2}]
+        set held 0
+        for {set k 0} {$k < $count} {incr k} {
+            set entry [lindex $entries [expr {$middle + ($k % 2 ? -($k + 1) / 2 : $k / 2)}]]
+            if {$entry ne "" && [entry_free $entry $net]} {
                 occupy [entry_nodes $entry] $net
                 set held 1
                 break
@@ -910,10 +897,19 @@ proc route_all {order} {
             error "router: no free entry for a pin of $net at [lrange $pin 2 end]"
         }
     }
-    # Signal nets from the smallest outline up, then the listed ones (the supplies)
+}
+
+# Route the signal nets from the smallest outline up, then the listed ones (the supplies)
+proc route_all {last} {
+    global router_pins
+    hold_entries
+    set by_net [dict create]
+    foreach pin $router_pins {
+        dict lappend by_net [lindex $pin 0] $pin
+    }
     set signals {}
     dict for {net pins} $by_net {
-        if {$net in $order} {
+        if {$net in $last} {
             continue
         }
         set xs {}
@@ -931,7 +927,7 @@ proc route_all {order} {
         }
         lappend signals [list $net $size]
     }
-    foreach net [concat [lmap item [lsort -real -index 1 $signals] {lindex $item 0}] $order] {
+    foreach net [concat [lmap item [lsort -real -index 1 $signals] {lindex $item 0}] $last] {
         if {![dict exists $by_net $net]} {
             error "router: no pins of $net"
         }
@@ -943,7 +939,6 @@ proc route_all {order} {
     puts "bias_beta: routed [dict size $by_net] nets"
 }
 
-# ---------------------------------------------------------------------------------------------
 # Floorplan
 # The main stack holds the transistors: the core array and the n-channel rows at the bottom,
 # then the p-channel mirror array, cascodes, threshold branch and logic in one n-well. The
@@ -958,7 +953,8 @@ puts "bias_beta: placing the transistors"
 
 # Core array: M1 (I) with M2 (A) and M3 (B)
 # Each row is mirror-symmetric and the two rows swap A and B, so that the three centroids
-# meet at the array's centre. M1's two fingers are drawn apart, one in each row's centre.
+# meet at the array's centre. M1's two fingers (one device, nf = 2) are drawn apart, one at
+# each row's centre.
 set core_unit [mos_cell $nfet 10 1 2]
 set core_finger [mos_cell $nfet 10 1 1]
 set core_nets [dict create \
@@ -1026,7 +1022,6 @@ row_tap nlvt psub VSS
 # Enable, start-up and supply-detector logic
 # Each row lists a device's drain, gate and source nets; drains and gates go up, sources down.
 proc logic_row {row kind devices} {
-    global rows
     foreach device $devices {
         lassign $device w l drain gate source
         set cell [mos_cell $kind $w $l 1]
@@ -1075,6 +1070,7 @@ dict for {kind sum} $sums {
         error "mirror array: $kind is $sum columns off centre"
     }
 }
+puts "bias_beta: mirror array centroids checked"
 
 foreach {row pattern} $mirror_rows {
     row_new main $row
@@ -1215,7 +1211,6 @@ foreach item $long_resistors {
     set x [expr {$x + $half + 0.9}]
 }
 
-# ---------------------------------------------------------------------------------------------
 # Stack, draw and route
 puts "bias_beta: stacking the rows"
 set channels {}

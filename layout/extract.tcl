@@ -1,25 +1,28 @@
-# lna_core C-only extraction
+# C-only extraction of a drawn cell
+
+# Take the cell from EXTRACT_CELL, lna_core by default
+set cell [expr {[info exists ::env(EXTRACT_CELL)] ? $::env(EXTRACT_CELL) : "lna_core"}]
 
 # Work in build/extract, where Magic writes its .ext files
-set gds_file [file normalize build/gds/lna_core.gds]
-set netlist_file [file normalize build/extract/lna_core_flat.spice]
+set gds_file [file normalize build/gds/$cell.gds]
+set netlist_file [file normalize build/extract/${cell}_flat.spice]
 file mkdir build/extract
 cd build/extract
-file delete -force lna_core_flat.ext $netlist_file
+file delete -force ${cell}_flat.ext $netlist_file
 crashbackups stop
 drc off
 
-# Read the core and flatten it
+# Read the cell and flatten it
 # The cell is flattened first, as signoff does, so that the capacitors match its own extraction.
 puts "extract: reading $gds_file"
 gds read $gds_file
-load lna_core
-flatten lna_core_flat
-load lna_core_flat
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # Extract capacitance only, every capacitor kept
-puts "extract: extracting lna_core_flat"
+puts "extract: extracting ${cell}_flat"
 extract do local
 ext2spice lvs
 ext2spice hierarchy off

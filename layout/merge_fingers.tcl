@@ -62,7 +62,10 @@ proc number {word} {
     return [expr {double($value)}]
 }
 
-# Read a MOS line: name, d g s b, model and lower-case parameters
+# Read a device line: name, nodes, model and lower-case parameters
+# A MOS has d g s b; a poly resistor has its two ends and its body. Magic names a resistor's
+# width in its model (res_high_po_2p85), the schematic in w, so the model is read back to its
+# family and the width into w.
 proc device {line} {
     set nodes {}
     set values {}
@@ -75,10 +78,32 @@ proc device {line} {
             lappend nodes $word
         }
     }
-    if {[llength $nodes] != 5} {
+    set model [lindex $nodes end]
+    set nodes [lrange $nodes 0 end-1]
+    if {[regexp {^(.*__res_\w+_po)(?:_(\d+)p(\d+))?$} $model -> family whole fraction]} {
+        if {[llength $nodes] != 3} {
+            fail "expected two ends, a body and a model in '$line'"
+        }
+        if {$whole ne ""} {
+            dict set values w $whole.$fraction
+        }
+        return [list [lindex $words 0] $nodes $family $values]
+    }
+    if {[llength $nodes] != 4} {
         fail "expected four nodes and a model in '$line'"
     }
-    return [list [lindex $words 0] [lrange $nodes 0 3] [lindex $nodes 4] $values]
+    return [list [lindex $words 0] $nodes $model $values]
+}
+
+# Terminals of a device: gate, body and the two ends that may swap (a resistor's body stands
+# in for its gate)
+proc terminals {nodes} {
+    if {[llength $nodes] == 3} {
+        lassign $nodes first second body
+        return [list $body $body $first $second]
+    }
+    lassign $nodes drain gate source bulk
+    return [list $gate $bulk $drain $source]
 }
 
 proc size {values key} {
@@ -122,14 +147,14 @@ foreach line $instances {
         fail "$schematic_file: '$line' is not a kit device"
     }
     lassign [device $line] name nodes model values
-    lassign $nodes drain gate source bulk
+    lassign [terminals $nodes] gate bulk drain source
     set width [size $values w]
     set length [size $values l]
     set fingers [expr {[dict exists $values nf] ? int([number [dict get $values nf]]) : 1}]
     set key [list $model [format %.6g $length] [format %.6g $width] $fingers $gate $bulk [pair $drain $source]]
     if {![dict exists $schematic_groups $key]} {
         dict set schematic_groups $key [dict create model $model length $length width $width fingers $fingers \
-            gate $gate bulk $bulk drain $drain source $source names {}]
+            gate $gate bulk $bulk drain $drain source $source names {} resistor [expr {[llength $nodes] == 3}]]
     }
     dict with schematic_groups $key {lappend names $name}
 }
@@ -168,7 +193,7 @@ foreach line $elements {
     }
     incr count
     lassign [device $line] name nodes model values
-    lassign $nodes drain gate source bulk
+    lassign [terminals $nodes] gate bulk drain source
     set ad [size $values ad]
     set as [size $values as]
     set pd [size $values pd]
@@ -177,13 +202,14 @@ foreach line $elements {
     # Give a finger with one net on both sides its drain junction twice
     # Magic lists such a finger's junction on the drain only, and ext2spice fills the source with
     # the whole net's junction at the net's first device. A unit's two fingers, each taken twice,
-    # sum to the drawn junction.
-    if {[string equal -nocase $drain $source]} {
-        if {$ad <= 0.0 || $pd <= 0.0} {
+    # sum to the drawn junction. A dummy, gate and all on one net, may have none to give.
+    if {[llength $nodes] == 4 && [string equal -nocase $drain $source]} {
+        if {$ad > 0.0 && $pd > 0.0} {
+            set as $ad
+            set ps $pd
+        } elseif {![string equal -nocase $gate $drain]} {
             fail "$extracted_file: '$line' has its net on both sides and no drain junction"
         }
-        set as $ad
-        set ps $pd
     }
     set key [list $model [format %.6g [size $values l]] [format %.6g [size $values w]] $gate $bulk [pair $drain $source]]
     dict lappend finger_groups $key [list $drain $source $ad $as $pd $ps]
@@ -262,6 +288,13 @@ while {[llength $waiting] > 0} {
             lappend still $layout_key
             continue
         }
+        # Drop a dummy that the schematic does not list: every terminal but the body on one net
+        if {[llength $candidates] == 0 && [string equal -nocase [lindex $nets 0] [lindex $nets 1]] && \
+                [string equal -nocase [lindex $nets 0] $gate]} {
+            puts "merge_fingers: dropped [finger_count [llength [dict get $finger_groups $layout_key]]] of $model (w=$width l=$length), a dummy on $gate"
+            dict unset finger_groups $layout_key
+            continue
+        }
         if {[llength $candidates] == 0} {
             fail "[finger_count [llength [dict get $finger_groups $layout_key]]] of $model (w=$width l=$length) on gate $gate, drain and source [join $nets /], body $bulk\
                 match no schematic instance"
@@ -335,6 +368,12 @@ dict for {layout_key match} $matched {
     set layout_source [expr {$layout_drain eq $first_net ? $second_net : $first_net}]
     foreach name $names total $totals {
         lassign $total ad as pd ps
+        if {[dict get $group resistor]} {
+            dict set devices $name [format "%s %s %s %s %s w=%.6g l=%.6g" \
+                $name $layout_drain $layout_source [lindex $layout_key 4] [lindex $layout_key 0] \
+                [dict get $group width] [lindex $layout_key 1]]
+            continue
+        }
         dict set devices $name [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g nf=%d" \
             $name $layout_drain [lindex $layout_key 3] $layout_source [lindex $layout_key 4] [lindex $layout_key 0] \
             $ad $pd $as $ps [dict get $group width] [lindex $layout_key 1] [dict get $group fingers]]
@@ -358,7 +397,7 @@ proc renamed {net} {
 }
 dict for {name line} $devices {
     set words [regexp -all -inline {\S+} $line]
-    foreach index {1 2 3 4} {
+    foreach index [expr {[regexp {__res_} $line] ? {1 2 3} : {1 2 3 4}}] {
         lset words $index [renamed [lindex $words $index]]
     }
     dict set devices $name [join $words " "]
