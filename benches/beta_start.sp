@@ -21,7 +21,7 @@ XCC casg 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XKP pokb pok vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN pokb pok 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-.save v(vdd) v(pok) i(Vm) i(Vr)
+.save v(pok) i(Vm) i(Vr)
 
 .control
 set num_threads=1
