@@ -5,12 +5,13 @@ SHELL := /bin/bash
 include logic/Makefile
 include layout/Makefile
 include layout/bias_aux.mk
+include layout/bias_beta.mk
 include benches/crossings.mk
 .DEFAULT_GOAL := all
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := signoff/lna_core.toml signoff/bias_aux.toml signoff/hualna.toml
+CONFIGS := signoff/lna_core.toml signoff/bias_aux.toml signoff/bias_beta.toml signoff/hualna.toml
 
 .PHONY: all check test signoff pending trim mismatch fit record plots tools clean
 

@@ -12,13 +12,13 @@ MAGIC      ?= magic
 PYTHON_EXE ?= python3
 TCLSH      ?= tclsh
 
-.PHONY: beta-layout beta-extract beta-layout-plot beta-layout-clean
+.PHONY: layout-bias-beta extract-bias-beta layout-bias-beta-plot layout-bias-beta-clean
 
-beta-layout: $(BETA_GDS)
+layout-bias-beta: $(BETA_GDS)
 
-beta-extract: $(BETA_EXTRACTED)
+extract-bias-beta: $(BETA_EXTRACTED)
 
-layout-all: beta-layout beta-extract
+layout-all: layout-bias-beta extract-bias-beta
 
 # Magic drops to its prompt after a script error, so stdin is closed and the GDS is checked.
 $(BETA_GDS): $(BETA_ROOT)/layout/bias_beta.tcl
@@ -50,9 +50,9 @@ $(BETA_EXTRACTED): $(BETA_RAW) $(BETA_ROOT)/layout/merge_fingers.tcl $(BETA_ROOT
 	@grep -v ' -> ' $(BETA_ROOT)/build/extract/bias_beta_merge.log
 
 # The committed picture; needs the klayout module in PYTHON_EXE.
-beta-layout-plot: $(BETA_GDS)
+layout-bias-beta-plot: $(BETA_GDS)
 	cd $(BETA_ROOT) && $(PYTHON_EXE) layout/plot.py $(BETA_GDS) $(BETA_PNG)
 
-beta-layout-clean:
+layout-bias-beta-clean:
 	rm -f $(BETA_GDS) $(BETA_ROOT)/build/mag/bias_beta* $(BETA_EXTRACTED)
 	rm -f $(BETA_ROOT)/build/extract/bias_beta*
