@@ -871,4 +871,38 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     Over the five corners the new bench takes 703 CPU s, 127 to 149 s a corner, and gives
     settling 279 to 488 ns, gain 15.96 to 16.99 dB and READY 982 to 1129 ns after settling
     (`signoff sim signoff/hualna.toml wake -j 3`, 2026-12-23, with bias_aux extracted).
-
+84. **bias_beta drawn.** M1, M2 and M3 sit in two mirror-symmetric rows with the two halves
+    swapped between them and M1's two fingers at the rows' centres. P1, P2 and every output
+    copy share one 3 by 35 array whose outer rows are one pattern turned 180 degrees, with the
+    middle row placed so that every device's centroid lies at the array's centre (the script
+    checks this each time it runs). NB and NC are in ABBA order. The RB and RK strings
+    alternate over 4 by 10 units and R2 lies between two dummies, every resistor vertical and
+    every resistor row ended by dummies tied to their rail. The cell is 99.7 by 128.1 um, and
+    its own routing grid runs on metal3 and metal4 at a 0.9 um pitch. On the extraction IREP
+    settles before the 20 us supply ramp ends at every corner, at 87.9 uA (ss_cold) to
+    158.5 uA (ff_hot) (`signoff run signoff/bias_beta.toml -j 2`, 2026-12-23).
+85. **A gate bar missed the short fingers by 25 nm.** The kit's generator puts the gate heads of
+    0.18 um fingers alternately at the top and the bottom, and the bottom-headed fingers end
+    25 nm below the top heads' poly, so a bar drawn from the heads left a poly.2 gap in every
+    cascode. In a row of mixed widths the bar also took its height from the last device only.
+    The bar now starts at the lowest finger end read from the generated cell, and a shared bar
+    spans all its devices.
+86. **Metal3 pads of one net 0.265 um apart.** A via2 entry onto a track and the via3 at the
+    next grid node made a notch narrower than 0.3 um (met3.2). Each entry is now a 0.5 um wide
+    piece of metal3 covering both grid nodes next to its track.
+87. **Stubs of one net from two rows 0.275 um apart** (met1.2, via.2), where a mirror unit's
+    drain and its cascode's source met one track from below and above. Such stubs within
+    0.41 um now share one via1 and a metal1 bridge, and stubs of different nets that close stop
+    the script. A tap's end contact also stood 0.115 um from a dummy's gate stub (met1.2); each
+    tap now reaches 0.8 um past its row.
+88. **The RB and RK links cross at the strings' turn.** In that channel one string's link lies
+    over the other's at one column and under it at the next, so no track order works. Nets that
+    cross get a track on each side of the channel, and the router joins them.
+89. **Magic's per-finger extraction tripled the supply bench's cost** (350.5 against 102.1 CPU s
+    at tt, 439 fingers against 125 devices). As for the core (item 37), merge_fingers.tcl now
+    also reads poly resistors and drops dummies that the schematic does not list, and hualna's
+    rows use the merged netlist. Supply then takes 125 to 154 s at tt, with power 4.8851
+    against 4.8836 mW and off current 0.245 against 0.270 uA; the start-up bench's CPU doubles
+    (5.2 to 10.4 s) and its slowest start moves from 147.7 to 185.7 ns (`signoff sim
+    signoff/hualna.toml supply --corner tt` and `startup --corner tt` in scratch copies,
+    2026-12-23).
