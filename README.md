@@ -10,9 +10,11 @@ method), so that its third-order current meets the main stage's in anti-phase. T
 current is held near 1.8 mA at every corner by a bias that mixes a PTAT current with a
 threshold-referenced one, because the phase of the cancellation follows it. The auxiliary bias
 is a threshold replica less a trimmed PTAT offset, so the cancellation point follows process and
-temperature, and a 3-bit static trim removes what tracking leaves. Every block is hand-written SPICE on the kit's devices. The core (main,
-auxiliary, replica and cascode devices with the power-down switches) is drawn by a Magic Tcl
-script, and every bench simulates its extraction. The wake sequencer is SystemVerilog.
+temperature, and a 3-bit static trim removes what tracking leaves. Every block is hand-written
+SPICE on the kit's devices. The core (main, auxiliary, replica and cascode devices with the
+power-down switches), the beta-multiplier bias and the aux bias with its trim string are drawn
+by Magic Tcl scripts, and every bench simulates their extractions. The wake sequencer is
+SystemVerilog.
 
 ## Block diagram
 
@@ -45,11 +47,11 @@ Ports: `hualna RFIN RFOUT EN CLK TRIM2 TRIM1 TRIM0 READY VDD VSS` (cells/hualna.
 |---|---|
 | cells/lna_core.spice | Mmain, Maux, Mrep, Mmir, Mcas, power-down switches (drawn) |
 | cells/lna_network.spice | MIM capacitors, res_high_po bias resistors, Rin, the load resistor, Cdec |
-| cells/bias_beta.spice | beta multiplier, start-up, mirror outputs, CASG, POK |
-| cells/bias_aux.spice | replica offset and trim decoder |
+| cells/bias_beta.spice | beta multiplier, start-up, mirror outputs, CASG, POK (drawn) |
+| cells/bias_aux.spice | replica offset and trim decoder (drawn) |
 | cells/ind_q10.spice | lumped Q = 10 coil model (off-core) |
 | cells/hualna.spice | top level, wiring only |
-| layout/ | Magic Tcl script that draws lna_core, its extraction, the layout plot |
+| layout/ | Magic Tcl scripts that draw lna_core, bias_beta and bias_aux, their extraction and finger merge, the layout plot |
 | logic/wake_seq.sv | wake sequencer |
 | logic/tb/, logic/seq_sim.tcl | the sequencer's self-checking testbench, reference model and reset test |
 | logic/flow/, logic/seq_flow.tcl, logic/flow.mk | the sequencer through the stock OpenROAD flow, and its routed netlist |
@@ -92,11 +94,15 @@ bench now costs 1660 of them (1040 before), because each of its gain points re-r
 to start from nodesets at its own supply, and the model 1360; the 30-minute aim stays open for
 a slower machine (signoff/pending, ci_time).
 
-The core is drawn (doc/lna_core_layout.png): signoff/lna_core.toml passes DRC, LVS and its own
-row on Magic's extraction. Every row of signoff/hualna.toml simulates the core from the same
-extraction with each instance's fingers merged back into one device, which halves the cost of
-the transients; at tt this changes nothing, at ss and ff the main current by up to 5%
-(design note 37). The other blocks are simulated as their schematics. The sequencer passes its
+Three blocks are drawn (doc/lna_core_layout.png, doc/bias_beta_layout.png,
+doc/bias_aux_layout.png). signoff/lna_core.toml, signoff/bias_beta.toml and
+signoff/bias_aux.toml each pass DRC, LVS and one row on that block alone (the core's
+transconductance, the bias's current after a slow supply ramp, the trim step over the eight
+codes), and each catches its planted layout fault. Every row of signoff/hualna.toml simulates
+the three extractions. The core and bias_beta are simulated with each instance's fingers merged
+back into one device, which halves the cost of the transients; at tt this changes nothing, at
+ss and ff the main current by up to 5% (design notes 37 and 89). The coils, capacitors and
+resistors of lna_network are simulated as their schematic. The sequencer passes its
 self-checking testbench and reset test on the RTL and the synthesised gates, and the stock
 OpenROAD flow routes it with no violation and positive slack at the slow and fast corners; the
 transistor-level benches simulate its routed netlist. The datasheet is doc/datasheet.md.
@@ -107,6 +113,8 @@ transistor-level benches simulate its routed netlist. The datasheet is doc/datas
 ![IIP3 against trim code at each corner](doc/iip3_trim.png)
 ![the model's IIP3 and gain against input power at tt](doc/model_tt.png)
 ![lna_core as drawn](doc/lna_core_layout.png)
+![bias_beta as drawn](doc/bias_beta_layout.png)
+![bias_aux as drawn](doc/bias_aux_layout.png)
 
 <!-- results -->
 From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
@@ -159,8 +167,10 @@ SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, a
 `signoff/pending`.
 
 - `make` builds everything from source (the sequencer's netlists, its routed netlist from the
-  stock flow, the drawn core and its extraction) and runs the sign-off on both configurations, signoff/lna_core.toml (the drawn
-  core: DRC, LVS, extraction, its own row) and signoff/hualna.toml (every row of the macro).
+  stock flow, the drawn blocks and their extractions) and runs the sign-off on every
+  configuration: signoff/lna_core.toml, signoff/bias_aux.toml and signoff/bias_beta.toml (each
+  drawn block: DRC, LVS, extraction, its own row) and signoff/hualna.toml (every row of the
+  macro).
 - `make check` is what CI runs (`.ci/run` calls it): the build, the unit tests
   (`python3 -m pytest -q tests`, `tests/logic/run.sh`), the whole sign-off, and the pending list.
 

@@ -109,7 +109,7 @@ Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20
 ## Curves
 
 Every curve comes from the run folders of run S, the same sign-off run as the table above,
-except the IIP3 against trim code, which is run T, and the layout.
+except the IIP3 against trim code, which is run T, and the layouts.
 
 ![Gain from the RFIN pin to RFOUT and S11 over the band at the five corners](gain_s11.png)
 
@@ -144,7 +144,19 @@ after EN rises, and READY is drawn scaled below it.*
 
 ![lna_core as drawn](lna_core_layout.png)
 
-*lna_core as drawn by layout/ (`make layout-plot`).*
+*lna_core as drawn by layout/ (`make layout-plot`), 1269 um2.*
+
+![bias_aux as drawn](bias_aux_layout.png)
+
+*bias_aux as drawn (`make layout-bias-aux-plot`), 81.7 by 23.4 um: the string of 22
+res_high_po units with a dummy at each end, the switch tree under its taps, and the IOFF
+mirror.*
+
+![bias_beta as drawn](bias_beta_layout.png)
+
+*bias_beta as drawn (`make layout-bias-beta-plot`), 99.7 by 128.1 um: the common-centroid
+nfet core and pfet mirror arrays, the interleaved RB and RK strings, the start-up and the
+supply detector.*
 
 ## Trim
 
