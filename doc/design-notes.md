@@ -862,13 +862,13 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     stops when READY rises and runs on for the 120 ns in which the gain is read, and it steps at
     20 ps at the default reltol. Each change was tried alone at tt in scratch copies
     (2026-12-23, the machine shared with other runs, so the figures compare only with each
-    other): the old bench 355 s, gain 16.888 dB; the early stop alone 353 s (run beside more jobs); the early
-    stop at the default reltol and 10 ps 237 s, 16.892 dB; and at 20 ps 134 s, 16.782 dB.
-    Settling (389.3 ns) and READY (1438.9 ns) did not move in any of them. Raising ngspice's
-    time-step tolerance, which it lowers to 1 for the sequencer's XSPICE devices, to 7 (`set
-    xtrtol=7`) gave 137 s too, but stopped with "timestep too small" at a CLK edge at a 10 ps
-    step, so it is not used. Gating the tone off between settling and READY saved only a third.
-    Over the five corners the new bench takes 703 CPU s, 127 to 149 s a corner, and gives
+    other): the old bench 355 s, gain 16.888 dB; the early stop alone 353 s (run beside more
+    jobs); the early stop at the default reltol and 10 ps 237 s, 16.892 dB; and at 20 ps 134 s,
+    16.782 dB. Settling (389.3 ns) and READY (1438.9 ns) did not move in any of them. Raising
+    ngspice's time-step tolerance, which it lowers to 1 for the sequencer's XSPICE devices, to 7
+    (`set xtrtol=7`) gave 137 s too, but stopped with "timestep too small" at a CLK edge at a 10
+    ps step, so it is not used. Gating the tone off between settling and READY saved only a
+    third. Over the five corners the new bench takes 703 CPU s, 127 to 149 s a corner, and gives
     settling 279 to 488 ns, gain 15.96 to 16.99 dB and READY 982 to 1129 ns after settling
     (`signoff sim signoff/hualna.toml wake -j 3`, 2026-12-23, with bias_aux extracted).
 84. **bias_beta drawn.** M1, M2 and M3 sit in two mirror-symmetric rows with the two halves
