@@ -906,3 +906,11 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     (5.2 to 10.4 s) and its slowest start moves from 147.7 to 185.7 ns (`signoff sim
     signoff/hualna.toml supply --corner tt` and `startup --corner tt` in scratch copies,
     2026-12-23).
+90. **The start-up fault follows the drawn bias.** startup_open cut SIN and SVP from the core in
+    the schematic only, and once hualna simulated bias_beta's extraction the faulted schematic
+    no longer matched it, so the fault's runs could not start (`signoff run
+    signoff/hualna.toml`, 2026-12-23: "not an extraction of this cell"). The patch now cuts the
+    same two connections in layout/bias_beta.tcl as well, and the fault rebuilds the layout and
+    its merged extraction; the startup row then gets no start_ns at four of the five corners
+    (`signoff run signoff/hualna.toml --only faults`, 2026-12-23).
+
