@@ -4,8 +4,11 @@
 Usage: python3 benches/post.py BENCH, from the project root after the deck ran. A missing or
 garbled file, or a figure that can't be formed, prints an error and no figure, and exits 1.
 """
+import math
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import meas  # noqa: E402
@@ -19,6 +22,11 @@ TT_WINDOW = 100e-9                  # two-tone window: the last 10 MHz period of
 TT_SETTLE_MIN = 45e-9               # least settling ahead of it (design notes item 38)
 F_WAKE = 2.44e9
 RAMP_S = 100e-6                     # benches/ramp.sp: the supply ramps 0 to vdd in 100 us
+P1DB_PERIODS = 100                  # one-tone window: the last 100 periods of the run
+# each device's gate and drain against its source in benches/p1db.sp
+P1DB_DEVICES = {"main": ("v(xdut.g)", "v(xdut.xcore.x)", "v(xdut.s)"),
+                "aux": ("v(xdut.ga)", "v(xdut.xcore.x)", "v(xdut.sa)"),
+                "cas": ("v(xdut.casg)", "v(rfout)", "v(xdut.xcore.x)")}
 
 
 def _path(name):
@@ -173,9 +181,45 @@ def post_ramp():
             ("ramp_ready_lag_ns", (t_ready - t_set) * 1e9)]
 
 
+def post_p1db():
+    p = _path("p1db.dat")
+    data = meas.read_wrdata(p)
+    t = meas.vector(data, "time", p)
+    vo, vi, vs = (meas.vector(data, n, p) for n in ("v(rfout)", "v(rfin)", "v(src)"))
+    t1 = t[-1]
+    t0 = t1 - P1DB_PERIODS / F1
+    half = t1 - P1DB_PERIODS / 2 / F1
+    if t0 < TT_SETTLE_MIN - 1e-12:
+        raise meas.MeasError(f"p1db: the run ends at {t1:.4g} s, too short for "
+                             f"{P1DB_PERIODS} periods after settling")
+
+    # gain against half the source EMF, the matched input's voltage
+    emf = abs(meas.tone_amplitude(t, vs, F1, t0, t1))
+    if emf == 0:
+        raise meas.MeasError("p1db: no tone at the source")
+    gain = float(meas.db20(abs(meas.tone_amplitude(t, vo, F1, t0, t1)) / (emf / 2)))
+    pin_gain = meas.tone_gains(t, vi, [vo], F1, t0, t1)[0]
+
+    # compare the window's two halves for settling
+    early, late = (abs(meas.tone_amplitude(t, vo, F1, a, b)
+                       / meas.tone_amplitude(t, vs, F1, a, b)) for a, b in ((t0, half), (half, t1)))
+    rows = [("pin_dbm", 10 * math.log10(emf ** 2 / (8 * 50.0) / 1e-3)), ("gain_db", gain),
+            ("gain_pin_db", pin_gain), ("drift_db", float(meas.db20(late / early)))]
+
+    # each device's extremes over the window
+    keep = (t >= t0) & (t <= t1)
+    for dev, (gate, drain, source) in P1DB_DEVICES.items():
+        vg, vd, vsrc = (meas.vector(data, n, p)[keep] for n in (gate, drain, source))
+        rows += [(f"{dev}_vgs_min", float(np.min(vg - vsrc))),
+                 (f"{dev}_vgs_max", float(np.max(vg - vsrc))),
+                 (f"{dev}_vds_min", float(np.min(vd - vsrc))),
+                 (f"{dev}_vds_max", float(np.max(vd - vsrc)))]
+    return rows
+
+
 BENCHES = {"ac": post_ac, "noise": post_noise, "stab": post_stab, "agree": post_agree,
            "agree_on": post_agree_on, "agree_off": post_agree_off, "wake": post_wake,
-           "ramp": post_ramp}
+           "ramp": post_ramp, "p1db": post_p1db}
 
 
 def main(argv):

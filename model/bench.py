@@ -13,15 +13,21 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from benches import meas  # noqa: E402
-from model.fit import poly2_fit  # noqa: E402
+from model.fit import FULL_ORDER, poly2_fit, polyn_fit  # noqa: E402
 
 F1, F2, PIN = 2.440e9, 2.450e9, -30.0
 SETTLE, WINDOW = 45e-9, 100e-9
 STEP = 4e-12
-P1DB_POWERS = np.concatenate(([-40.0], np.arange(-24.0, 0.0, 2.0)))
+# one tone from -30 dBm, coarse to -11 dBm and 1 dB steps on, until 1 dB down and one past
+P1DB_COARSE = (-30.0, -20.0, -16.0, -13.0, -11.0)
+P1DB_STEP = 1.0
 P1DB_SETTLE, P1DB_PERIODS = 30e-9, 100
 IIP3_POWERS = (-40.0, -35.0, -30.0, -25.0, -20.0)
 R_SOURCE = 50.0
+TWO_TONE_OPTIONS = "reltol=1e-6 abstol=1e-13 vntol=1e-8"
+# The one-tone gain moved by under 0.001 dB from reltol 1e-6 to 1e-4 at tt, at a third of the
+# CPU, so the compression sweep runs at the looser tolerance.
+P1DB_OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
 
 # lna_core's ports in the order model/network.spice places them
 CORE_PORTS = ("G", "GA", "S", "RFOUT", "CASG", "VB_MAIN", "VREP", "VB_AUX", "EN", "VDD", "VSS",
@@ -55,8 +61,13 @@ Ven ens 0 {{vdd}}
 Ren ens EN 1k
 Vclk clks 0 0
 Rclk clks CLK 1k
-.include model/fit.spice
+{full}.include model/fit.spice
 .end
+"""
+# sets the switch that adds model/fit.spice's full sweeps
+FULL_SWITCH = """.control
+set full_fit
+.endc
 """
 
 
@@ -241,21 +252,33 @@ def device_voltages(dev, nodes, op):
     return rel(gate, source), rel(drain, source), rel("v(vssm)", source)
 
 
-def fit_devices(folder, op):
-    """Polynomials of Mmain, Maux and Mcas in their gate and drain voltages, over the
-    two-tone swing (model/fit.spice) and over four times that, for P1dB."""
-    fits = {}
-    for tag, suffix in (("tone", ""), ("wide", "_wide")):
-        fits[tag] = {}
+def fit_devices(folder, op, full=False):
+    """Polynomials of Mmain, Maux and Mcas in their gate and drain voltages: cubics over the
+    two-tone swing, and with full set, polynomials of order FULL_ORDER over the swing of one
+    tone past the 1 dB compression point (model/fit.spice)."""
+    fits = {"tone": {}}
+    for dev in ("main", "aux", "cas"):
+        v, u, i = device_sweep(folder, f"fit_{dev}.dat", op, dev)
+        w_v, w_u = half_span(v, 0.0), half_span(u, 0.0)
+        fits["tone"][dev] = poly2_fit(v, u, i, w_v, w_u)
+        fits["tone"][f"w_{dev}"] = (w_v, w_u)
+    if full:
+        fits["full"] = {}
         for dev in ("main", "aux", "cas"):
-            nodes, currents = sweep_currents(folder, f"fit_{dev}{suffix}.dat", op)
-            v, u, w = device_voltages(dev, nodes, op)
-            # The model carries each bulk linearly, so its share leaves the fit.
-            i = currents[dev] - op[f"n_{dev}"] * op[f"{GROUPS[dev][0]}_gmb"] * w
+            v, u, i = device_sweep(folder, f"fit_{dev}_full.dat", op, dev)
             w_v, w_u = half_span(v, 0.0), half_span(u, 0.0)
-            fits[tag][dev] = poly2_fit(v, u, i, w_v, w_u)
-            fits[tag][f"w_{dev}"] = (w_v, w_u)
+            fits["full"][dev], fits["full"][f"rms_{dev}"] = polyn_fit(v, u, i, w_v, w_u,
+                                                                     FULL_ORDER)
+            fits["full"][f"w_{dev}"] = (w_v, w_u)
     return fits
+
+
+def device_sweep(folder, name, op, dev):
+    """Gate and drain voltages of one device about the operating point, and its drain current
+    less the bulk's linear share, which the model adds itself."""
+    nodes, currents = sweep_currents(folder, name, op)
+    v, u, w = device_voltages(dev, nodes, op)
+    return v, u, currents[dev] - op[f"n_{dev}"] * op[f"{GROUPS[dev][0]}_gmb"] * w
 
 
 def core_model(netlist, op, over, aux_on=True):
@@ -311,26 +334,38 @@ def core_model(netlist, op, over, aux_on=True):
 
 POLY_TERMS = ("i0", "k1", "k2", "k3", "gds", "k11", "k02", "k21", "k12", "k03")
 SECOND_ORDER = ("k2", "k11", "k02")
+# the cubic's terms by their powers of v and u; higher terms are named kMN
+TERM_NAMES = {(0, 0): "i0", (1, 0): "k1", (2, 0): "k2", (3, 0): "k3", (0, 1): "gds",
+              (1, 1): "k11", (0, 2): "k02", (2, 1): "k21", (1, 2): "k12", (0, 3): "k03"}
+
+
+def term_name(m, n):
+    return TERM_NAMES.get((m, n), f"k{m}{n}")
 
 
 def model_cards(op, fits, aux_on=True, k2_on=True):
-    """.model lines of the three devices about the operating point. With the aux off, Maux
-    carries no current at all, as with VB_AUX at VSS in the transistors' run; with k2_on
-    false, every device's second-order terms are zero."""
+    """.model lines of the three devices about the operating point, from cubic fits
+    (Poly2Fit) or full ones ({(m, n): k}). With the aux off, Maux carries no current at all,
+    as with VB_AUX at VSS in the transistors' run; with k2_on false, every device's
+    second-order terms are zero."""
     n = lambda v: f"{v:.9g}"  # noqa: E731
     bias = {"main": (op["vg0"] - op["vs0"], op["vx0"] - op["vs0"], op["vss0"] - op["vs0"]),
             "aux": (op["vga0"] - op["vsa0"], op["vx0"] - op["vsa0"], op["vss0"] - op["vsa0"]),
             "cas": (op["vcasg0"] - op["vx0"], op["vo0"] - op["vx0"], op["vss0"] - op["vx0"])}
     cards = []
     for dev in ("main", "aux", "cas"):
-        terms = fits[dev]._asdict()
+        fit = fits[dev]
+        if isinstance(fit, dict):
+            terms = {term_name(m, k): value for (m, k), value in fit.items()}
+        else:
+            terms = {k: getattr(fit, k) for k in POLY_TERMS}
         gmb = op[f"n_{dev}"] * op[f"{GROUPS[dev][0]}_gmb"]
         if not k2_on:
             terms.update({k: 0.0 for k in SECOND_ORDER})
         if dev == "aux" and not aux_on:
             terms, gmb = {k: 0.0 for k in terms}, 0.0
         vgs0, vds0, vbs0 = bias[dev]
-        poly = " ".join(f"{k}={n(terms[k])}" for k in POLY_TERMS)
+        poly = " ".join(f"{k}={n(value)}" for k, value in terms.items())
         cards.append(f".model {dev} hualna_gm {poly} gmb={n(gmb)} vgs0={n(vgs0)} "
                      f"vds0={n(vds0)} vbs0={n(vbs0)}")
     return "\n".join(cards) + "\n"
@@ -356,7 +391,8 @@ def nodesets(op):
                    for node, key in nodes.items())
 
 
-def model_deck(title, osdi, op, fits, core, source, analysis, aux_on=True, k2_on=True):
+def model_deck(title, osdi, op, fits, core, source, analysis, aux_on=True, k2_on=True,
+               options=TWO_TONE_OPTIONS):
     return f"""{title}
 .include {ROOT}/cells/ind_q10.spice
 .include {ROOT}/model/network.spice
@@ -368,7 +404,7 @@ Cload RFOUT 0 150f
 XDUT RFIN RFOUT VDD 0 hualna_model
 {nodesets(op)}.control
 pre_osdi {osdi}
-option reltol=1e-6 abstol=1e-13 vntol=1e-8
+option {options}
 set wr_singlescale
 set wr_vecnames
 {analysis}
@@ -413,48 +449,63 @@ def two_tone(folder, osdi, op, fits, core, aux_on, name, pin=PIN, k2_on=True):
 
 
 def compression(folder, osdi, op, fits, core, top_dbm):
-    """Gain at 2.44 GHz against the available input power, up to top_dbm, the edge of the
-    wide fit; the 1 dB point within that range."""
+    """Gain at 2.44 GHz against one tone's available power, from -30 dBm until the gain is
+    1 dB down and one step past, up to top_dbm, the edge of the full fit."""
     period = 1 / F1
     tstop = P1DB_SETTLE + P1DB_PERIODS * period
-    powers = [p for p in P1DB_POWERS if p < top_dbm] + [top_dbm]
-    gains = []
-    for k, p_dbm in enumerate(powers):
+    steps = list(P1DB_COARSE)
+    powers, gains = [], []
+    while True:
+        p_dbm = steps.pop(0) if steps else powers[-1] + P1DB_STEP
+        if p_dbm > top_dbm + 1e-9:
+            break
+        k = len(powers)
         emf = emf_of(p_dbm)
         source = f"Vtone1 src 0 dc 0 sin(0 {emf:.9g} {F1:.6g} 0 0 0)\nVtone2 src2 src dc 0"
         analysis = (f"tran {STEP:g} {tstop:g} 0 {STEP:g}\n"
                     f"wrdata p1db_{k}.dat v(rfout) v(rfin)")
         ngspice(model_deck(f"hualna model compression at {p_dbm:g} dBm", osdi, op, fits,
-                           core, source, analysis), folder, f"p1db_{k}.sp")
+                           core, source, analysis, options=P1DB_OPTIONS), folder, f"p1db_{k}.sp")
         path = os.path.join(folder, f"p1db_{k}.dat")
         data = meas.read_wrdata(path)
         t = meas.vector(data, "time", path)
         t1 = t[-1]
         t0 = t1 - P1DB_PERIODS * period
         out = abs(meas.tone_amplitude(t, meas.vector(data, "v(rfout)", path), F1, t0, t1))
+        powers.append(p_dbm)
         gains.append(float(meas.db20(out / (emf / 2))))
-        if abs(gains[-1] - gains[0]) >= 1.0:
+
+        # stop one step past the 1 dB drop
+        if len(gains) > 2 and gains[0] - gains[-2] >= 1.0:
             break
+    if len(powers) < 2:
+        raise ModelError(f"compression: the full fit ends at {top_dbm:.2f} dBm, below the "
+                         "sweep's second power")
     with open(os.path.join(folder, "p1db.txt"), "w") as handle:
         handle.write("pin_dbm gain_db\n")
         handle.writelines(f"{p:g} {g:.6g}\n" for p, g in zip(powers, gains))
-    return one_db_point(powers[:len(gains)], gains), gains[-1] - gains[0]
+    return powers, gains
 
 
-def one_db_point(powers, gains):
-    """Input power at which the gain first lies 1 dB from its value at the lowest power,
-    interpolated in dB, and the sign of that change (-1 compression, +1 expansion);
-    (None, 0) if it never does."""
+def compression_point(powers, gains):
+    """Input power at which the gain first lies 1 dB below its value at the lowest power,
+    interpolated in dB (None if it never does), and the largest gain less that value up to
+    there with its power (the peak expansion, 0 dB if the gain never rises)."""
     powers, gains = np.asarray(powers, dtype=float), np.asarray(gains, dtype=float)
     if powers.size != gains.size or powers.size < 2 or np.any(np.diff(powers) <= 0):
-        raise ModelError("one_db_point: powers must rise and match the gains")
-    change = np.abs(gains - gains[0])
-    over = np.nonzero(change >= 1.0)[0]
-    if over.size == 0:
-        return None, 0
-    k = over[0]
-    point = float(np.interp(1.0, change[k - 1:k + 1], powers[k - 1:k + 1]))
-    return point, int(np.sign(gains[k] - gains[0]))
+        raise ModelError("compression_point: powers must rise and match the gains")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(gains))):
+        raise ModelError("compression_point: NaN or infinite power or gain")
+    drop = gains[0] - gains
+    over = np.nonzero(drop >= 1.0)[0]
+    end = over[0] if over.size else powers.size
+    k = int(np.argmax(gains[:end]))
+    peak = (float(gains[k] - gains[0]), float(powers[k]))
+    if not over.size:
+        return (None,) + peak
+    j = over[0]
+    point = float(np.interp(1.0, drop[j - 1:j + 1], powers[j - 1:j + 1]))
+    return (point,) + peak
 
 
 def compile_model(folder):
@@ -493,7 +544,7 @@ def model_figures(folder, netlist, p1db=True):
         raise ModelError("fit_ac.txt lacks the gain")
     over = {dev: overlaps(os.path.join(folder, f"fit_overlap_{dev}.txt"))
             for dev in GROUPS}
-    fits = fit_devices(folder, op)
+    fits = fit_devices(folder, op, full=p1db)
     core = core_model(netlist, op, over)
     osdi = compile_model(folder)
     on = two_tone(folder, osdi, op, fits["tone"], core, True, "model_on")
@@ -539,16 +590,20 @@ def power_sweeps(folder, osdi, op, fits, core, on):
                                                 f"model_pin{pin:+.0f}", pin)
             handle.write(f"{pin:g} {r['iip3_dbm']:.6g} {r['im3_dbc']:.6g}\n")
 
-    # The polynomial holds only over its fit, so the sweep ends at the fit's edge. With
-    # no 1 dB compression below it, no p1db_dbm is printed; the gain's change at the
-    # edge is.
-    top = PIN + meas.db20(fits["wide"]["w_main"][0] / tone["w_main"][0]) + meas.db20(2.0)
-    (point, sign), change = compression(folder, osdi, op, fits["wide"], core, top)
-    if point is not None and sign < 0:
+    # The full polynomial holds only over its fit, so the sweep ends at the fit's edge. With
+    # no 1 dB compression below it, no p1db_dbm is printed; the gain's change at the edge is.
+    full = fits["full"]
+    top = PIN + meas.db20(full["w_main"][0] / tone["w_main"][0]) + meas.db20(2.0)
+    powers, gains = compression(folder, osdi, op, full, core, top)
+    point, peak, peak_at = compression_point(powers, gains)
+    if point is not None:
         rows.append(("p1db_dbm", point))
-    elif point is not None:
-        rows.append(("expansion_1db_dbm", point))
-    rows += [("p1db_fit_dbm", top), ("gain_change_db", change)]
+    rows += [("expansion_db", peak), ("expansion_at_dbm", peak_at), ("p1db_fit_dbm", top),
+             ("gain_change_db", gains[-1] - gains[0])]
+    for dev in ("main", "aux", "cas"):
+        w_v, w_u = full[f"w_{dev}"]
+        rows += [(f"full_{dev}_mv", w_v * 1e3), (f"full_{dev}_drain_mv", w_u * 1e3),
+                 (f"full_{dev}_rms_ua", full[f"rms_{dev}"] * 1e6)]
     return rows
 
 
@@ -561,9 +616,14 @@ def main():
         return 2
     try:
         print("model: fit run (bias chain and DC sweeps)", file=sys.stderr)
-        ngspice(FIT_DECK.format(header=header, netlist=netlist), folder, "fit.sp")
+        # A mismatch sample (SIGNOFF_SEED set) serves the IIP3 rows only, so it skips the
+        # full sweeps and the power sweeps.
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        deck = FIT_DECK.format(header=header, netlist=netlist,
+                               full="" if sample else FULL_SWITCH)
+        ngspice(deck, folder, "fit.sp")
         print("model: fits and the model's runs", file=sys.stderr)
-        rows = model_figures(folder, netlist)
+        rows = model_figures(folder, netlist, p1db=not sample)
         for name, value in rows:
             if not math.isfinite(value):
                 raise ModelError(f"{name} is not a finite number")

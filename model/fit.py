@@ -101,6 +101,45 @@ def poly2_fit(v, u, ids, v_window, u_window):
     return Poly2Fit(*(float(s) for s in scaled), float(np.sqrt(np.mean(resid * resid))))
 
 
+# order of the full polynomials that carry one tone past the 1 dB compression point; their
+# sweeps' range is set in model/fit.spice
+FULL_ORDER = 7
+
+
+def power_terms(order):
+    """(m, n) of every term v^m u^n with m + n <= order, degree by degree."""
+    return tuple((d - n, n) for d in range(order + 1) for n in range(d + 1))
+
+
+def polyn_fit(v, u, ids, v_window, u_window, order):
+    """Least-squares Ids = sum of k_mn v^m u^n over m + n <= order, as poly2_fit does for
+    order 3, over every point given. Returns ({(m, n): k_mn in A/V^(m+n)}, rms residual in A).
+    """
+    v, u, ids = (np.asarray(a, dtype=float) for a in (v, u, ids))
+    if not v.shape == u.shape == ids.shape or v.ndim != 1:
+        raise MeasError(f"polyn_fit: v, u and Ids differ in shape: {v.shape}, {u.shape}, "
+                        f"{ids.shape}")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(u)) and np.all(np.isfinite(ids))):
+        raise MeasError("polyn_fit: NaN or infinite value in the sweep")
+    if not (v_window > 0 and u_window > 0):
+        raise MeasError(f"polyn_fit: windows {v_window}, {u_window} V are not both positive")
+    terms = power_terms(order)
+    if v.size < 2 * len(terms):
+        raise MeasError(f"polyn_fit: {v.size} points, at least {2 * len(terms)} needed for "
+                        f"order {order}")
+    x, y = v / v_window, u / u_window
+    a = np.column_stack([x ** m * y ** n for m, n in terms])
+
+    # a sweep that steps one voltage only cannot separate the cross terms
+    if np.linalg.matrix_rank(a) < len(terms):
+        raise MeasError(f"polyn_fit: the sweep does not span both voltages to order {order}")
+    c, *_ = np.linalg.lstsq(a, ids, rcond=None)
+    resid = ids - a @ c
+    coeffs = {(m, n): float(value / (v_window ** m * u_window ** n))
+              for value, (m, n) in zip(c, terms)}
+    return coeffs, float(np.sqrt(np.mean(resid * resid)))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="fit.py", description=__doc__.split("\n")[0])
     p.add_argument("file")

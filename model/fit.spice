@@ -146,18 +146,26 @@ print a_main a_aux a_cas d_main d_aux d_cas a_gain > fit_ac.txt
 
 * Fit windows: each device's gate and drain each sweep the peak swing of two -30 dBm tones
 * (EMF 20 mV each), peak = 0.04 V times that node's swing per volt of EMF above, in a grid of
-* 9 by 9 points about the operating point. The P1dB sweeps span four times that, 7 by 7.
+* 9 by 9 points about the operating point.
 *   Mmain  G against X       V(G) - V(S) +- peak a_main,    V(X) - V(S) +- peak d_main
 *   Maux   GA against X      V(GA) - V(SA) +- peak a_aux,   V(X) - V(SA) +- peak d_aux
 *   Mcas   X against RFOUT   V(CASG) - V(X) +- peak a_cas,  V(RFOUT) - V(X) +- peak d_cas
+* The full sweeps, for the polynomials of order 7 (FULL_ORDER in model/fit.py) that carry one
+* tone past its 1 dB compression point, span the swing of the whole circuit there at tt
+* (runs/p1db.md), in 11 by 11 points. G, GA and RFOUT sweep the EMF of one -5 dBm tone,
+* peak = 0.3557 V, and X the EMF of one -8 dBm tone, peak_x = 0.2518 V, because at -8 dBm
+* the transistors' X swings about 0.85 times as far as its small-signal gain gives and the
+* gates about 1.1 times. At tt that is 0.44 V on Mmain's gate and 0.35 V on its drain,
+* against 0.45 V and 0.35 V at -7 dBm in runs/p1db.md.
 let peak = 2 * 0.02
+let peak_x = peak
 let points = 8
-foreach tag tone wide
+foreach tag tone full
   let side = peak * a_main
   let g_lo = $vg0 - side
   let g_hi = $vg0 + side * 1.0001
   let g_step = 2 * side / points
-  let side = peak * d_main
+  let side = peak_x * d_main
   let x_lo = $vx0 - side
   let x_hi = $vx0 + side * 1.0001
   let x_step = 2 * side / points
@@ -166,12 +174,12 @@ foreach tag tone wide
   let g_lo = $vga0 - side
   let g_hi = $vga0 + side * 1.0001
   let g_step = 2 * side / points
-  let side = peak * d_aux
+  let side = peak_x * d_aux
   let x_lo = $vx0 - side
   let x_hi = $vx0 + side * 1.0001
   let x_step = 2 * side / points
   set sweep_aux_$tag = "vcga $&g_lo $&g_hi $&g_step vcx $&x_lo $&x_hi $&x_step"
-  let side = peak * a_cas
+  let side = peak_x * a_cas
   let x_lo = $vx0 - side
   let x_hi = $vx0 + side * 1.0001
   let x_step = 2 * side / points
@@ -180,8 +188,9 @@ foreach tag tone wide
   let o_hi = $uo0 + side * 1.0001
   let o_step = 2 * side / points
   set sweep_cas_$tag = "vcx $&x_lo $&x_hi $&x_step vco $&o_lo $&o_hi $&o_step"
-  let peak = 4 * peak
-  let points = 6
+  let peak = 0.3557
+  let peak_x = 0.2518
+  let points = 10
 end
 
 * clamp at the operating point
@@ -204,16 +213,20 @@ set columns = "v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.xls.m) v(xdut.xl
 set columns = "$columns v(xdut.xcore.x) v(rfout) v(xdut.casg) i(vcx)"
 dc $sweep_main_tone
 wrdata fit_main.dat $columns
-dc $sweep_main_wide
-wrdata fit_main_wide.dat $columns
 dc $sweep_aux_tone
 wrdata fit_aux.dat $columns
-dc $sweep_aux_wide
-wrdata fit_aux_wide.dat $columns
 dc $sweep_cas_tone
 wrdata fit_cas.dat $columns
-dc $sweep_cas_wide
-wrdata fit_cas_wide.dat $columns
+
+* sweep the full range only where the deck set full_fit (the model bench's nominal runs)
+if $?full_fit
+  dc $sweep_main_full
+  wrdata fit_main_full.dat $columns
+  dc $sweep_aux_full
+  wrdata fit_aux_full.dat $columns
+  dc $sweep_cas_full
+  wrdata fit_cas_full.dat $columns
+end
 
 * release the clamps
 alter rcg = 1e12

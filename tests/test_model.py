@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import meas  # noqa: E402
 from model import bench  # noqa: E402
-from model.fit import TERMS, Poly2Fit, poly2_fit  # noqa: E402
+from model.fit import TERMS, Poly2Fit, poly2_fit, polyn_fit, power_terms  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 OP = {"im_cgs": -2e-15, "im_cgd": -1e-18, "im_cgb": -0.8e-15, "im_cbd": 1.4e-15,
@@ -137,6 +137,25 @@ def test_drain_terms_harmonics(tmp_path, term, m, n):
 
 @pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"),
                     reason="openvaf and ngspice are needed")
+@pytest.mark.parametrize("term, m, n", [("k40", 4, 0), ("k31", 3, 1), ("k50", 5, 0),
+                                        ("k25", 2, 5), ("k70", 7, 0), ("k07", 0, 7)])
+def test_high_terms_harmonics(tmp_path, term, m, n):
+    print(f"model: {term} v^{m} u^{n} alone, u = -0.8 v and v = A cos wt")
+    k, ratio, amp = 0.5, -0.8, 0.3
+    t, i = drain_run(tmp_path, f"{term}={k}", [(amp, 1e9)], ratio)
+    harmonics = meas.tone_amplitude(t, i, [1e9, 2e9, 3e9, 4e9, 5e9], 100e-9, 200e-9)
+    # cos^d holds harmonic h (d - h even) at C(d, (d - h)/2) / 2^(d - 1)
+    c, order = k * ratio ** n, m + n
+    for h, got in enumerate(harmonics, start=1):
+        share = math.comb(order, (order - h) // 2) / 2 ** (order - 1) if (
+            h <= order and (order - h) % 2 == 0) else 0.0
+        assert got.real == pytest.approx(c * amp ** order * share, rel=2e-3,
+                                         abs=1e-4 * abs(c) * amp ** order), h
+        assert abs(got.imag) < 1e-4 * abs(c) * amp ** order + 1e-12
+
+
+@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"),
+                    reason="openvaf and ngspice are needed")
 def test_cross_term_im3_matches_equivalent_k3(tmp_path):
     print("model: two tones, K21 v^2 u with u = -v gives the IM3 of K3 = -K21")
     k21, amp, f1, f2 = 0.04, 0.03, 1.00e9, 1.05e9
@@ -151,20 +170,24 @@ def test_cross_term_im3_matches_equivalent_k3(tmp_path):
     assert abs(lo - lo_k3) < 1e-3 * abs(lo_k3) and abs(hi - hi_k3) < 1e-3 * abs(hi_k3)
 
 
-def test_one_db_point_compression_and_expansion():
-    print("model: 1 dB point of a falling and of a rising gain")
-    powers = [-40, -20, -10, 0]
-    point, sign = bench.one_db_point(powers, [15.0, 14.9, 14.5, 13.5])
-    assert sign == -1 and point == pytest.approx(-10 + 10 * 0.5 / 1.0)
-    point, sign = bench.one_db_point(powers, [15.0, 15.2, 16.2, 17.0])
-    assert sign == 1 and point == pytest.approx(-20 + 10 * 0.8 / 1.0)
-    assert bench.one_db_point(powers, [15.0, 15.1, 15.2, 15.3]) == (None, 0)
+def test_compression_point_falling_and_expanding():
+    print("model: 1 dB compression point and peak expansion of known gain curves")
+    powers = [-30, -20, -10, -8, -6]
+    point, peak, at = bench.compression_point(powers, [15.0, 14.9, 14.5, 14.2, 13.4])
+    assert point == pytest.approx(-8 + 2 * 0.2 / 0.8) and peak == 0.0 and at == -30
+    # an expansion of more than 1 dB is no compression, and its peak stops at the drop
+    point, peak, at = bench.compression_point(powers, [15.0, 15.4, 16.2, 15.1, 13.5])
+    assert point == pytest.approx(-8 + 2 * 1.1 / 1.6)
+    assert peak == pytest.approx(1.2) and at == -10
+    assert bench.compression_point(powers, [15.0, 15.1, 15.2, 15.3, 15.2]) == (
+        None, pytest.approx(0.3), -8)
 
 
-@pytest.mark.parametrize("powers, gains", [([0, -10], [1, 2]), ([0], [1]), ([0, 1], [1])])
-def test_one_db_point_bad_input(powers, gains):
+@pytest.mark.parametrize("powers, gains", [([0, -10], [1, 2]), ([0], [1]), ([0, 1], [1]),
+                                           ([0, 1], [1, float("nan")])])
+def test_compression_point_bad_input(powers, gains):
     with pytest.raises(bench.ModelError):
-        bench.one_db_point(powers, gains)
+        bench.compression_point(powers, gains)
 
 
 def test_half_span_both_orders():
@@ -395,10 +418,10 @@ def synthetic_sweeps(tmp_path, op):
     i_dc = 0.3e-3
     grids = {"main": ("vg0", "vx0", 0.057, 0.058), "aux": ("vga0", "vx0", 0.054, 0.058),
              "cas": ("vx0", "uo0", 0.056, 0.059)}
-    for suffix, scale in (("", 1), ("_wide", 4)):
+    for suffix, scale, (n_1, n_2) in (("", 1, (9, 7)), ("_full", 8, (11, 11))):
         for dev, (first, second, span_1, span_2) in grids.items():
-            a, b = np.meshgrid(np.linspace(-1, 1, 9) * span_1 * scale,
-                               np.linspace(-1, 1, 7) * span_2 * scale)
+            a, b = np.meshgrid(np.linspace(-1, 1, n_1) * span_1 * scale,
+                               np.linspace(-1, 1, n_2) * span_2 * scale)
             a, b = a.ravel(), b.ravel()
             g, ga = np.full_like(a, op["vg0"]), np.full_like(a, op["vga0"])
             x, uo = np.full_like(a, op["vx0"]), np.full_like(a, op["uo0"])
@@ -439,12 +462,16 @@ def test_fit_devices_recover_known_polynomials(tmp_path):
     op["ic_id"] = KNOWN["main"][0] + KNOWN["aux"][0]
     i_dc = synthetic_sweeps(tmp_path, dict(op, uo0=op["vo0"] - op["vx0"]))
     op["vlsa0"] = op["vss0"] + (op["ic_id"] + i_dc) * op["r_lsa"]
-    fits = bench.fit_devices(str(tmp_path), op)
-    for tag in ("tone", "wide"):
-        for dev in ("main", "aux"):
-            assert list(fits[tag][dev][:10]) == pytest.approx(KNOWN[dev], rel=1e-6, abs=1e-12)
-        assert list(fits[tag]["cas"][:10]) == pytest.approx(KNOWN["cas"], rel=1e-6, abs=1e-12)
+    fits = bench.fit_devices(str(tmp_path), op, full=True)
+    for dev in ("main", "aux", "cas"):
+        assert list(fits["tone"][dev][:10]) == pytest.approx(KNOWN[dev], rel=1e-6, abs=1e-12)
+        # the full polynomial holds the same cubic and nothing above it
+        full = fits["full"][dev]
+        assert [full[t] for t in TERMS] == pytest.approx(KNOWN[dev], rel=1e-6, abs=1e-9)
+        assert all(abs(k) < 1e-6 for t, k in full.items() if sum(t) > 3)
     assert fits["tone"]["w_main"] == pytest.approx((0.057, 0.058), rel=1e-2)
+    assert fits["full"]["w_main"] == pytest.approx((8 * 0.057, 8 * 0.058), rel=1e-2)
+    assert "full" not in bench.fit_devices(str(tmp_path), op)
 
 
 def test_poly2_fit_known_and_bad_sweeps():
@@ -461,6 +488,52 @@ def test_poly2_fit_known_and_bad_sweeps():
         poly2_fit(v[:10], u[:10], i[:10], 0.05, 0.05)
     with pytest.raises(meas.MeasError, match="not both positive"):
         poly2_fit(v, u, i, 0.05, 0.0)
+
+
+def test_polyn_fit_known_order_seven():
+    print("model: polyn_fit recovers a known polynomial of order 7 from a grid")
+    v, u = np.meshgrid(np.linspace(-0.45, 0.45, 11), np.linspace(-0.3, 0.5, 11))
+    v, u = v.ravel(), u.ravel()
+    rng = np.random.default_rng(7)
+    known = {t: 10.0 ** -(2 + sum(t) / 4) * rng.uniform(-1, 1) for t in power_terms(7)}
+    i = sum(k * v ** m * u ** n for (m, n), k in known.items())
+    fit, rms = polyn_fit(v, u, i, 0.45, 0.5, 7)
+    assert set(fit) == set(known) and len(fit) == 36
+    for t, k in known.items():
+        assert fit[t] == pytest.approx(k, rel=1e-7, abs=1e-15), t
+    assert rms < 1e-15
+    # the cubic alone, fitted by both functions, agrees term by term
+    cubic = {t: k for t, k in known.items() if sum(t) <= 3}
+    i3 = sum(k * v ** m * u ** n for (m, n), k in cubic.items())
+    got3, _ = polyn_fit(v, u, i3, 0.45, 0.5, 3)
+    assert [got3[t] for t in TERMS] == pytest.approx(list(poly2_fit(v, u, i3, 0.45, 0.5)[:10]),
+                                                     rel=1e-9, abs=1e-15)
+
+
+def test_polyn_fit_bad_sweeps():
+    v, u = np.meshgrid(np.linspace(-0.1, 0.1, 7), np.linspace(-0.1, 0.1, 7))
+    v, u = v.ravel(), u.ravel()
+    with pytest.raises(meas.MeasError, match="at least 72"):
+        polyn_fit(v, u, v, 0.1, 0.1, 7)
+    v, u = np.meshgrid(np.linspace(-0.1, 0.1, 6), np.linspace(-0.1, 0.1, 13))
+    with pytest.raises(meas.MeasError, match="does not span"):
+        polyn_fit(v.ravel(), u.ravel(), v.ravel(), 0.1, 0.1, 7)
+
+
+def test_model_cards_full_terms():
+    print("model: a full fit's card names every term, the cubic's by their own names")
+    op = {"vg0": 0.85, "vs0": 0.002, "vga0": 0.69, "vsa0": 0.0013, "vx0": 0.46, "vo0": 1.75,
+          "vcasg0": 1.34, "vss0": 0.0, "n_main": 24, "n_aux": 40, "n_cas": 1,
+          "im_gmb": 1e-4, "ia_gmb": 3e-5, "ic_gmb": 2.5e-3}
+    fits = {dev: {t: 1e-3 * (1 + m) * (2 + n) for t in power_terms(7) for m, n in [t]}
+            for dev in ("main", "aux", "cas")}
+    cards = {ln.split()[1]: dict(w.split("=") for w in ln.split()[3:])
+             for ln in bench.model_cards(op, fits).splitlines()}
+    assert float(cards["main"]["k21"]) == pytest.approx(1e-3 * 3 * 3)
+    assert float(cards["aux"]["gds"]) == pytest.approx(1e-3 * 1 * 3)
+    assert float(cards["cas"]["k07"]) == pytest.approx(1e-3 * 1 * 9)
+    assert float(cards["cas"]["k52"]) == pytest.approx(1e-3 * 6 * 4)
+    assert len(cards["main"]) == 36 + 4
 
 
 def test_model_cards_aux_off_and_second_order():
