@@ -151,21 +151,22 @@ print a_main a_aux a_cas d_main d_aux d_cas a_gain > fit_ac.txt
 *   Maux   GA against X      V(GA) - V(SA) +- peak a_aux,   V(X) - V(SA) +- peak d_aux
 *   Mcas   X against RFOUT   V(CASG) - V(X) +- peak a_cas,  V(RFOUT) - V(X) +- peak d_cas
 * The full sweeps, for the polynomials of order 7 (FULL_ORDER in model/fit.py) that carry one
-* tone past its 1 dB compression point, span the swing of the whole circuit there at tt
-* (runs/p1db.md), in 11 by 11 points. G, GA and RFOUT sweep the EMF of one -5 dBm tone,
-* peak = 0.3557 V, and X the EMF of one -8 dBm tone, peak_x = 0.2518 V, because at -8 dBm
-* the transistors' X swings about 0.85 times as far as its small-signal gain gives and the
-* gates about 1.1 times. At tt that is 0.44 V on Mmain's gate and 0.35 V on its drain,
-* against 0.45 V and 0.35 V at -7 dBm in runs/p1db.md.
+* tone past its 1 dB compression point, span the swing of the whole circuit there (runs/p1db.md)
+* in 11 by 11 points. G, GA and RFOUT sweep the EMF of one -3 dBm tone, peak = 0.4477 V. X
+* sweeps from 50 mV up to as far above its bias, because the cascode holds it above about
+* 75 mV at every power in runs/p1db.md while the gates swing further than their small-signal
+* gain gives.
 let peak = 2 * 0.02
-let peak_x = peak
 let points = 8
+let x_main = peak * d_main
+let x_aux = peak * d_aux
+let x_cas = peak * a_cas
 foreach tag tone full
   let side = peak * a_main
   let g_lo = $vg0 - side
   let g_hi = $vg0 + side * 1.0001
   let g_step = 2 * side / points
-  let side = peak_x * d_main
+  let side = x_main
   let x_lo = $vx0 - side
   let x_hi = $vx0 + side * 1.0001
   let x_step = 2 * side / points
@@ -174,12 +175,12 @@ foreach tag tone full
   let g_lo = $vga0 - side
   let g_hi = $vga0 + side * 1.0001
   let g_step = 2 * side / points
-  let side = peak_x * d_aux
+  let side = x_aux
   let x_lo = $vx0 - side
   let x_hi = $vx0 + side * 1.0001
   let x_step = 2 * side / points
   set sweep_aux_$tag = "vcga $&g_lo $&g_hi $&g_step vcx $&x_lo $&x_hi $&x_step"
-  let side = peak_x * a_cas
+  let side = x_cas
   let x_lo = $vx0 - side
   let x_hi = $vx0 + side * 1.0001
   let x_step = 2 * side / points
@@ -188,8 +189,10 @@ foreach tag tone full
   let o_hi = $uo0 + side * 1.0001
   let o_step = 2 * side / points
   set sweep_cas_$tag = "vcx $&x_lo $&x_hi $&x_step vco $&o_lo $&o_hi $&o_step"
-  let peak = 0.3557
-  let peak_x = 0.2518
+  let peak = 0.4477
+  let x_main = $vx0 - 0.05
+  let x_aux = x_main
+  let x_cas = x_main
   let points = 10
 end
 
@@ -219,7 +222,10 @@ dc $sweep_cas_tone
 wrdata fit_cas.dat $columns
 
 * sweep the full range only where the deck set full_fit (the model bench's nominal runs)
+* A 10 Gohm shunt on every node takes ss_cold's full sweeps from about 2000 Newton iterations a
+* point to 40, and its currents (under 0.2 nA) are far below the fits' residuals.
 if $?full_fit
+  option rshunt=1e10
   dc $sweep_main_full
   wrdata fit_main_full.dat $columns
   dc $sweep_aux_full
