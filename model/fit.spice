@@ -151,11 +151,11 @@ print a_main a_aux a_cas d_main d_aux d_cas a_gain > fit_ac.txt
 *   Maux   GA against X      V(GA) - V(SA) +- peak a_aux,   V(X) - V(SA) +- peak d_aux
 *   Mcas   X against RFOUT   V(CASG) - V(X) +- peak a_cas,  V(RFOUT) - V(X) +- peak d_cas
 * The full sweeps, for the polynomials of order 7 (FULL_ORDER in model/fit.py) that carry one
-* tone past its 1 dB compression point, span the swing of the whole circuit there (runs/p1db.md)
-* in 11 by 11 points. G, GA and RFOUT sweep the EMF of one -3 dBm tone, peak = 0.4477 V. X
-* sweeps from 50 mV up to as far above its bias, because the cascode holds it above about
-* 75 mV at every power in runs/p1db.md while the gates swing further than their small-signal
-* gain gives.
+* tone past its 1 dB compression point, span the whole circuit's swing to about 1 dB past that
+* point at tt, ss_cold and ff_hot (runs/p1db.md), in 11 by 11 points. G, GA and RFOUT sweep the
+* EMF of one -3 dBm tone, peak = 0.4477 V. X sweeps from 50 mV to as far above its bias,
+* because the cascode holds it above 70 mV at every power of runs/p1db.md while the gates swing
+* further than their small-signal gain gives.
 let peak = 2 * 0.02
 let points = 8
 let x_main = peak * d_main
