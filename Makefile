@@ -13,7 +13,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/lna_core.toml signoff/bias_aux.toml signoff/bias_beta.toml signoff/hualna.toml
 
-.PHONY: all check test signoff pending trim mismatch fit record plots tools clean
+.PHONY: all check test signoff pending trim mismatch p1db fit record plots tools clean
 
 all: signoff
 
@@ -53,6 +53,9 @@ trim: tools logic layout-all
 
 mismatch: tools logic layout-all
 	$(PYTHON) runs/mismatch.py --extracted
+
+p1db: tools logic layout-all
+	$(PYTHON) runs/p1db.py --jobs 2
 
 fit: tools logic
 	$(PYTHON) model/fit_report.py --out doc/fit-report.md

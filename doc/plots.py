@@ -164,14 +164,19 @@ def plot_trim(plt):
 def plot_model(plt, folder):
     iip3 = read_columns(os.path.join(folder, "iip3_pin.txt"), ["pin_dbm", "iip3_dbm", "im3_dbc"])
     gain = read_columns(os.path.join(folder, "p1db.txt"), ["pin_dbm", "gain_db"])
+    swept = read_columns(os.path.join(ROOT, "runs", "p1db_tt.txt"), ["pin_dbm", "gain_db"])
     fig, (iip3_ax, gain_ax) = figure(plt, 2)
     iip3_ax.plot(iip3["pin_dbm"], iip3["iip3_dbm"], "o-", ms=3)
     iip3_ax.axhline(-5, color="k", lw=0.8, ls="--")
     iip3_ax.set(xlabel="dBm per tone", ylabel="dBm", title="model IIP3 at tt")
-    gain_ax.plot(gain["pin_dbm"], gain["gain_db"], "o-", ms=3)
+
+    # gain against power, the model beside the transistors' record
+    gain_ax.plot(gain["pin_dbm"], gain["gain_db"], "o-", ms=3, label="model")
+    gain_ax.plot(swept["pin_dbm"], swept["gain_db"], "s-", ms=3, label="transistors")
     for offset in (-1, 1):
-        gain_ax.axhline(gain["gain_db"][0] + offset, color="k", lw=0.8, ls="--")
-    gain_ax.set(xlabel="dBm, one tone", ylabel="dB", title="model gain at tt, +-1 dB")
+        gain_ax.axhline(swept["gain_db"][0] + offset, color="k", lw=0.8, ls="--")
+    gain_ax.set(xlabel="dBm, one tone", ylabel="dB", title="gain at tt, +-1 dB")
+    gain_ax.legend(fontsize=6)
     save(fig, "model_tt.png")
 
 

@@ -429,7 +429,7 @@ another command is given.
     step too small), so the sweep stops at the edge. The bench then prints no p1db_dbm, only the
     edge (p1db_fit_dbm) and the gain's change there (gain_change_db). A first cut printed the
     edge as p1db_dbm with a bound flag, which made the stretch row read as met on a figure no
-    compression produced. The row stands on signoff/pending.
+    compression produced. The row stood on signoff/pending until the order-7 fit of item 92.
 52. **The planted model fault.** tests/faults/aux_bias_net.patch returns Rba to VB_MAIN, as a
     copied Rbm line would. Maux then runs in strong inversion, its K3 is compressive, and the
     model's IIP3 at tt falls to -8.91 dBm (the faults check of `make check` in a clean clone, 2026-12-22, commit b8f56ed; runs/signoff.md), so the iip3 row fails. The
@@ -913,4 +913,48 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     same two connections in layout/bias_beta.tcl as well, and the fault rebuilds the layout and
     its merged extraction; the startup row then gets no start_ns at four of the five corners
     (`signoff run signoff/hualna.toml --only faults`, 2026-12-23).
+
+## Compression
+
+91. **P1dB on the transistors** (`make p1db`, runs/p1db.md, 2026-12-23 at 443522b). One tone at
+    2.44 GHz into the whole macro with the extracted core compresses by 1 dB at -7.86 dBm at tt,
+    -8.95 dBm at ss_cold and -5.87 dBm at ff_hot, with at most +0.06 dB of expansion before it
+    (ff_hot, -12 dBm). At -8 dBm at tt, X falls to 0.12 V at the gates' peaks while Mmain's Vgs
+    reaches 1.15 V, so Mmain and Maux leave saturation; X stays above 70 mV even 3 dB past the
+    1 dB point. The gain from RFIN falls less (0.72 against 0.94 dB at -8 dBm), because the
+    input match moves with power. ss_hot and ff_cold are not swept.
+92. **The model's polynomials over the full swing.** Each device gets every term v^m u^n up to
+    m + n = 7 for the compression sweep alone, fitted by least squares over an 11 by 11 grid
+    (the gates and RFOUT to the EMF of a -3 dBm tone, X from 50 mV to the same distance above
+    its bias); the two-tone runs keep the cubic fitted over the two-tone swing, so the IIP3
+    figures do not move. Scratch runs at tt that reused one model run's fit files (2026-12-23,
+    not reproducible from the repository) found on one wide rectangular window: order 5 put
+    the small-signal gain 1.8 dB high and P1dB at -14.0 dBm, order 6 1.3 dB high and
+    -11.4 dBm, because the grid's corners that the circuit never reaches (gate and X both
+    high, tens of mA) dominate the least squares; the cubic with only orders 4 to 7 fitted
+    on top compressed 0.8 dB early (-8.70 dBm). Order 7 over all terms, with a narrower window
+    on X than on the gates, gives -7.29 dBm at tt against the transistors' -7.86 dBm, and
+    -8.58, -7.71, -6.53 and -5.04 dBm at ss_cold, ss_hot, ff_cold and ff_hot (`signoff sim
+    signoff/hualna.toml model --samples 0`, 2026-12-23, at 11e8da0): +0.57, +0.37 and +0.83 dB
+    against the transistors at tt, ss_cold and ff_hot. The model expands by 0.24 to 0.70 dB
+    where the transistors hardly do, the same excess of positive IM3 that keeps the IIP3
+    agreement open. The project row p1db_agreement holds the model within 1 dB of -7.86 dBm at
+    tt.
+93. **The first full grid missed ff_hot's compression.** With the gates to a -5 dBm tone and X
+    to -8 dBm, ff_hot reached the fit's edge with the gain only 0.87 dB down, and ff_cold's
+    -5 dBm transient stopped outside the fit with "timestep too small", since ff_hot's X sits
+    higher (0.56 V) and swings further. The gates now sweep to a -3 dBm tone and X from 50 mV.
+94. **Slow DC points at ss_cold.** 573 of the full grid's 606 points needed gmin stepping at
+    gmin 1e-15; itl2 at 200 made the sweep slower (538 against about 240 s), and gmin 1e-12
+    removed the stepping but not the cost. A 10 Gohm shunt (rshunt) during the full sweeps only
+    took a 5-point test from 10381 to 219 Newton iterations. The two-tone sweeps, without the
+    shunt, still take about 194 s at ss_cold.
+95. **The model bench's cost.** Mismatch samples (SIGNOFF_SEED set) now skip the full sweeps
+    and every power sweep; before, every sample ran the compression sweep as well. The model
+    bench over the five corners and 24 samples fell from 1088 to 667 CPU s, run back to back
+    (`signoff sim signoff/hualna.toml model -j 2`, 2026-12-23, at ecbead9 and 4fb8363), and
+    the compression runs use reltol 1e-4, which moves the gain by under 0.001 dB against
+    1e-6 at a third of the CPU. A first sweep of the transistors' record failed at tt -8 dBm
+    because model/bench.py, which its post imports, was edited while it ran; the committed
+    record is a fresh run from a clean commit.
 
