@@ -128,14 +128,15 @@ outside IM3 and IM5 show the simulation's floor.*
 *Two-tone IIP3 of the whole circuit against trim code at each corner, with the recorded codes
 circled (trim search, run T, extracted core).*
 
-![Model IIP3 against tone power and model gain against input power at tt](model_tt.png)
+![Model IIP3 against tone power, and gain against input power at tt](model_tt.png)
 
-*The Verilog-A model at tt (model bench, run S). The left panel is IIP3 against the power of
-each tone, the right panel the gain against the power of one tone, with lines 1 dB either side
-of the small-signal gain. The gain sweep ends at the edge of the model's wide fit, four times
-the two-tone swing (about -12 dBm a tone), because the polynomial is not valid past it. Where
-the gain has not fallen by 1 dB there, the bench prints no P1dB, and the row stays
-unmeasured; the gain's change at the edge is printed instead.*
+*Left, the Verilog-A model's IIP3 against the power of each tone at tt (model bench, run S).
+Right, the gain against the power of one tone at tt, the model's (run S) beside the whole
+circuit's with the extracted core (`make p1db`, runs/p1db.md, 2026-12-23, commit 443522b),
+with lines 1 dB either side of the transistors' small-signal gain. The transistors compress by
+1 dB at -7.86 dBm at tt, -8.95 dBm at ss_cold and -5.87 dBm at ff_hot. The model's
+polynomials for this sweep are of order 7, fitted over the swing at compression; it expands by
+up to 0.4 dB at tt where the transistors do not, and compresses 0.57 dB later.*
 
 ![Wake-up at tt](wake_tt.png)
 
