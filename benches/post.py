@@ -160,17 +160,26 @@ def post_ramp():
     v_set, g_top = meas.supply_settle(vs, gs, 1.0)
     p = _path("ramp_ready.txt")
     try:
-        words = open(p).read().split()
+        lines = open(p).read().splitlines()
     except OSError as err:
         raise meas.MeasError(f"{p}: cannot read: {err.strerror}") from None
-    if len(words) != 2 or words[0] != "ramp_ready_s":
-        raise meas.MeasError(f"{p}: expected 'ramp_ready_s <seconds>', found {words!r}")
-    t_ready = float(words[1])
+    times = {}
+    for line in lines:
+        words = line.split()
+        if len(words) != 2 or words[0] not in ("ramp_ready_s", "ramp_pok_s") or words[0] in times:
+            raise meas.MeasError(f"{p}: expected 'ramp_ready_s <seconds>' and "
+                                 f"'ramp_pok_s <seconds>', found {line!r}")
+        times[words[0]] = float(words[1])
+    if len(times) != 2:
+        raise meas.MeasError(f"{p}: expected ramp_ready_s and ramp_pok_s, found {sorted(times)}")
+    t_ready, t_pok = times["ramp_ready_s"], times["ramp_pok_s"]
     v_top = max(vs)
     t_set = v_set / v_top * RAMP_S
     return [("ramp_gain_db", g_top), ("ramp_settle_vdd", v_set),
             ("ramp_ready_ns", t_ready * 1e9), ("ramp_settle_ns", t_set * 1e9),
-            ("ramp_ready_lag_ns", (t_ready - t_set) * 1e9)]
+            ("ramp_ready_lag_ns", (t_ready - t_set) * 1e9),
+            ("ramp_pok_ns", t_pok * 1e9), ("ramp_pok_vdd", t_pok / RAMP_S * v_top),
+            ("ramp_pok_ready_ns", (t_ready - t_pok) * 1e9)]
 
 
 BENCHES = {"ac": post_ac, "noise": post_noise, "stab": post_stab, "agree": post_agree,

@@ -12,7 +12,9 @@ Rs src RFIN 50
 Ren VDD EN 1k
 
 * clock at 32 MHz from VDD = 1.2 V on
-* Earlier edges cannot move READY, because the counter waits for POK (1.43 V at the lowest).
+* Earlier edges cannot move READY, because the counter waits for POK, which rises at 1.42 V at
+* the lowest (ss_hot, ramp_pok_vdd of `signoff sim signoff/hualna.toml ramp --corner ss_hot`,
+* 2026-12-23).
 .param tclk = {1.2/vdd*tramp}
 Vck01 ck01 0 pulse(0 1 {tclk} 1n 1n {15.625n-1n} 31.25n)
 Bclk clks 0 V = v(VDD) * v(ck01)
@@ -39,25 +41,47 @@ Brdy rdy 0 V = v(VDD) > 0.9 ? v(READY) - 0.5*v(VDD) - 0.05 : -0.05
 .nodeset v(xdut.xbias.x)={(vsup - 0.23)*xon} v(xdut.xbias.xb)={vsup*(1 - xon)*von}
 .nodeset v(xdut.xbias.y)={(vsup - 0.05)*pokon} v(xdut.xbias.yb)={vsup*(1 - pokon)*von}
 .nodeset v(xdut.xbias.pokb)={vsup*(1 - pokon)*von}
-.save v(VDD) v(READY) v(rdy) v(RFIN) v(RFOUT) v(vtopn)
+.save v(VDD) v(READY) v(rdy) v(RFIN) v(RFOUT) v(vtopn) v(xdut.pok)
+* hand the step limit over 1 us before the first clock edge
+.csparam tswitch = {tclk - 1u}
 .control
 option klu
 set wr_singlescale
 
-* ramp until READY rises
+* ramp to the hand-over with the step set by truncation error alone
+* With nostepsizelimit and no tmax, tran limits the step to tstop/50. Nothing switches before the
+* clock but the bias start-up, whose steps the truncation error keeps short.
+set nostepsizelimit
+let tswitchv = tswitch
+stop when time = $&tswitchv
+tran 5n 110u
+
+* ramp on in steps of at most 5 ns until READY rises
+* resume re-reads the step limit, which is now tstep, so the clock edges and the sequencer see the
+* same steps as a single run with tmax = 5 ns.
+delete all
 stop when v(rdy) > 0.05
-tran 1n 110u 0 5n
+unset nostepsizelimit
+resume
 delete all
 meas tran ramp_ready when v(rdy)=0 rise=1
+
+* time POK from VDD = 0.9 V on, where the sequencer's gates resolve it
+* READY follows 41 to 42 clock periods later (about 1.28 to 1.31 us). Any other wait means the
+* flops miscounted: at 5 ns steps a clock edge is crossed in steps of 0.1 to 0.5 ns, longer than
+* the flops' switching, and a run can gain or lose a few counts.
+let pokx = (v(VDD) gt 0.9)*(v(xdut.pok) - 0.5*v(VDD) + 0.05) - 0.05
+meas tran ramp_pok when pokx=0 rise=1
 echo "ramp_ready_s $&ramp_ready" > ramp_ready.txt
+echo "ramp_pok_s $&ramp_pok" >> ramp_ready.txt
 let vtop = v(vtopn)[0]
 set vtopv = "$&vtop"
 
-* solve each gain point by Newton from the nodesets, then gmin and source stepping
+* solve each gain point from its nodesets by Newton, then gmin and source stepping
 * The reset re-evaluates the nodesets at the new vsup and drops the options, so both are set again.
 * The transient op is never used, because it can leave POK's latch and the sequencer undefined.
-* ngspice notes a step it needed below the point's own line. A point that no step solves removes
-* ramp_ready.txt, so that no settle figure is formed.
+* The .ac solves its own operating point, and ngspice notes a step it needed below the point's
+* line. A point that no step solves removes ramp_ready.txt, so that no settle figure is formed.
 
 * measure the gain at the top of the ramp
 * A quasi-static gain holds because the ramp is 300 times slower than the start-up.
@@ -68,21 +92,26 @@ option klu
 optran 1 1 1 0 10u 0
 destroy all
 echo "operating point at $vtopv V"
-op
-if length(v(RFOUT)) = 0
+ac lin 1 2.44e9 2.44e9
+* A failed .ac leaves no plot, and a test on a missing vector is false, so success is tested.
+set solved = 0
+if length(v(RFOUT)) > 0
+  set solved = 1
+end
+if $solved = 0
   echo "operating point at $vtopv V: Newton and stepping failed, no gain at this supply; no figures"
   shell rm -f ramp_ready.txt
   quit
 end
-ac lin 1 2.44e9 2.44e9
 let gdb = db(v(RFOUT)/v(RFIN))
 let vsup = gdb*0 + $vtopv
 wrdata ramp_gain_top.dat vsup gdb
 set gtopv = "$&gdb"
 
-* sweep in 50 mV steps, keeping the last supply 1 dB off
+* step down by 50 mV to the first supply 1 dB off
+* Only the points above the last supply 1 dB off decide the settle supply, so the scan stops there.
 set vout = 0
-foreach vk 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40 1.45 1.50 1.55 1.60 1.65 1.70 1.75 1.80 1.85 1.90 1.95
+foreach vk 1.95 1.90 1.85 1.80 1.75 1.70 1.65 1.60 1.55 1.50 1.45 1.40 1.35 1.30 1.25 1.20 1.15 1.10 1.05 1.00
   if $vk < $vtopv - 0.005
     alterparam vsup = $vk
     reset
@@ -90,26 +119,30 @@ foreach vk 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40 1.45 1.50 1.55 1.60 1.65
     optran 1 1 1 0 10u 0
     destroy all
     echo "operating point at $vk V"
-    op
-    if length(v(RFOUT)) = 0
+    ac lin 1 2.44e9 2.44e9
+    set solved = 0
+    if length(v(RFOUT)) > 0
+      set solved = 1
+    end
+    if $solved = 0
       echo "operating point at $vk V: Newton and stepping failed, no gain at this supply; no figures"
       shell rm -f ramp_ready.txt
       quit
     end
-    ac lin 1 2.44e9 2.44e9
     let gdb = db(v(RFOUT)/v(RFIN))
     let vsup = gdb*0 + $vk
     wrdata ramp_gain_c{$vk}.dat vsup gdb
     let gerr = abs(gdb - $gtopv)
     if gerr > 1
       set vout = $vk
+      break
     end
   end
 end
 
-* refine in 10 mV steps
+* step down by 10 mV above it to the first supply 1 dB off
 if $vout > 0
-  foreach dv 0.01 0.02 0.03 0.04
+  foreach dv 0.04 0.03 0.02 0.01
     let vf = $vout + $dv
     set vfv = "$&vf"
     if $vfv < $vtopv - 0.005
@@ -119,16 +152,23 @@ if $vout > 0
       optran 1 1 1 0 10u 0
       destroy all
       echo "operating point at $vfv V"
-      op
-      if length(v(RFOUT)) = 0
+      ac lin 1 2.44e9 2.44e9
+      set solved = 0
+      if length(v(RFOUT)) > 0
+        set solved = 1
+      end
+      if $solved = 0
         echo "operating point at $vfv V: Newton and stepping failed, no gain at this supply; no figures"
         shell rm -f ramp_ready.txt
         quit
       end
-      ac lin 1 2.44e9 2.44e9
       let gdb = db(v(RFOUT)/v(RFIN))
       let vsup = gdb*0 + $vfv
       wrdata ramp_gain_f{$dv}.dat vsup gdb
+      let gerr = abs(gdb - $gtopv)
+      if gerr > 1
+        break
+      end
     end
   end
 end
