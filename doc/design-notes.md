@@ -958,3 +958,30 @@ and ratio are as in items 60 to 62; lo and hi are the two IM3 sidebands.
     because model/bench.py, which its post imports, was edited while it ran; the committed
     record is a fresh run from a clean commit.
 
+## The ramp bench's cost and its count
+
+96. **The ramp bench's CPU.** The old deck spent 253 of 301 CPU s at tt in its transient, 26206
+    timepoints of which 13329 came before the first clock edge, held to 5 ns while nothing
+    switched; its 21 gain points took 46 s, each solved twice, because .ac solved the operating
+    point again after the separate op. The deck now ramps to 1 us before the first clock edge
+    with the step set by truncation error alone (`set nostepsizelimit`, 278 steps at tt), then
+    resumes at 5 ns, so the clocked part takes the old steps. It scans the supply down from the
+    top to the first point 1 dB off and refines in 10 mV steps above it, which gives the same
+    settle supply on the same 10 mV grid with 11 to 17 points instead of 18 to 25
+    (tests/test_ramp.py), and solves each point once, by its .ac. Over the five corners, each
+    run beside the old deck (`signoff sim signoff/hualna.toml ramp --corner C`, 2026-12-23), the
+    CPU falls from 1036 to 604 s, with READY, the settle supply and the gain unchanged at tt,
+    ss_cold and ss_hot. The old guard against an unsolved point never fired, since an `if` on a
+    missing vector is false; the deck now tests for a solved point. The clocked part (about
+    22 steps a period from 1.2 V, 95 s at tt) sets the floor.
+97. **The ramp's sequencer can miscount.** At 5 ns steps each clock edge is crossed in steps of
+    0.1 to 0.5 ns, much longer than the flops' switching and the clock tree's skew, so a run can
+    gain or lose counts: the old deck gained 3 at ff_cold, the new one loses 1 at ff_cold and 1
+    at ff_hot (READY 125 and 31 ns early), and which corners miscount shifts with any small
+    change of the steps. trtol 3 counted right at tt, ff_cold and ff_hot, trtol 2 lost a count
+    at ff_cold, so neither is a proven fix; ngspice keeps one step limit a transient, and
+    options changed at a stop other than nostepsizelimit do not apply on resume. The bench now
+    prints ramp_pok_ready_ns (POK to READY, 1.28 to 1.31 us for a right count), so a miscount
+    shows in every run. It moves READY by at most about 190 ns against lag margins of 1.76 us
+    and more, so the verdict cannot change; it stands on signoff/pending (ramp_count).
+
