@@ -84,15 +84,17 @@ to +4.12 dBm at the other corners (`signoff sim signoff/hualna.toml model --corn
 no longer suffices at their 30 dB residual, so it reads 6.6 dB under them at tt and the
 locked agreement row stands on signoff/pending with three recorded attempts (design note 78).
 
-A clean-clone `.ci/run` with an empty HOME took 1352 s (23 minutes) on 8 cores of the
-development machine at commit 2c0469f (2026-12-23), with SIGNOFF PASS on signoff/lna_core.toml
-and SIGNOFF OPEN on signoff/hualna.toml, whose two failed rows (the model's agreement and the
-aux-bias error over mismatch) stand on signoff/pending, each with three recorded attempts
-(design notes 78 and 80). Its 6049 CPU seconds of simulation need
-at least 12.6 minutes on 8 cores and 50 on 2 at that day's speed (runs/signoff.md). The ramp
-bench now costs 1660 of them (1040 before), because each of its gain points re-reads the deck
-to start from nodesets at its own supply, and the model 1360; the 30-minute aim stays open for
-a slower machine (signoff/pending, ci_time).
+A clean-clone `.ci/run` with an empty HOME took 758 s (13 minutes) on 8 cores of the
+development machine at commit a095c37 (2026-12-23), with SIGNOFF PASS on signoff/lna_core.toml,
+signoff/bias_aux.toml and signoff/bias_beta.toml and SIGNOFF OPEN on signoff/hualna.toml,
+whose two failed rows (the model's agreement and the aux-bias error over mismatch) stand on
+signoff/pending, each with three recorded attempts (design notes 78 and 80). Its 3079 CPU
+seconds of simulation need at least 6.4 minutes on 8 cores and 25.7 on 2 at that day's speed
+(runs/signoff.md), against 6049 at commit 2c0469f: the wake bench stops at READY (716 against
+1852, design note 83), the ramp skips its idle steps and scans fewer supplies (736 against
+1660, design note 96), and the model's mismatch samples skip the power sweeps (627 against
+1360, design note 95). The budget of 3000 CPU seconds is still exceeded by 79
+(signoff/pending, ci_time).
 
 Three blocks are drawn (doc/lna_core_layout.png, doc/bias_beta_layout.png,
 doc/bias_aux_layout.png). signoff/lna_core.toml, signoff/bias_beta.toml and
@@ -117,44 +119,45 @@ transistor-level benches simulate its routed netlist. The datasheet is doc/datas
 ![bias_aux as drawn](doc/bias_aux_layout.png)
 
 <!-- results -->
-From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+From `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 09:43 UTC, commit a095c37; verdict: SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.84 | dB | ff_cold | 15.84 | 16.714 | met on the schematic | lna_core extracted, the rest schematic |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.571 | dB | ss_hot | 2.5106 | 3.571 | met on the schematic | lna_core extracted, the rest schematic |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -13.354 | dB | ss_hot | -16.465 | -13.354 | met on the schematic | lna_core extracted, the rest schematic |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 | 2.3862 | dBm | ff_cold | 2.3862 | 4.4132 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 | 0.52673 | dBm | tt sample 17 | 0.52673 | 13.12 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 491.8 | ns | ss_hot | 278.69 | 491.8 | met on the schematic | lna_core extracted, the rest schematic |
-| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.32964 | uA | ff_cold temp=85 | 0.21292 | 0.32964 | met on the schematic | lna_core extracted, the rest schematic |
-| supply power with EN high, settled, extracted transistors | at most 12 | 4.8836 | mW | tt | 4.8836 | 4.8836 | met on the schematic | lna_core extracted, the rest schematic |
-| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 | -6.6184 | dB | tt | -6.6184 | -6.6184 | missed on the schematic | model less transistors (lna_core extracted, the rest schematic) |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 11.032 | dBm | tt | 11.032 | 11.032 | met on the schematic | lna_core extracted, the rest schematic |
-| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 16.004 | dB | ff_cold | 16.004 | 17.122 | met on the schematic | lna_core extracted, the rest schematic |
-| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 978.35 | ns | ss_hot | 978.35 | 1129 | met on the schematic | lna_core extracted, the rest schematic |
-| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9436 |  | ss_hot | 1.9436 | 2.5075 | met on the schematic | lna_core extracted, the rest schematic |
-| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 191.35 | ns | ss_hot | 116.75 | 191.35 | met on the schematic | lna_core extracted, the rest schematic |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted transistors | at least 11 | 15.856 | dB | ff_cold | 15.856 | 16.729 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted transistors | at most 5 | 3.5676 | dB | ss_hot | 2.5086 | 3.5676 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted transistors | at most -7 | -13.345 | dB | ss_hot | -16.412 | -13.345 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least -5 | 2.3855 | dBm | ff_cold | 2.3855 | 4.4119 | met on the schematic | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| the same, in every sample of a fixed-seed mismatch run at typical | at least -5 | 0.60942 | dBm | tt sample 17 | 0.60942 | 13.106 | met on the schematic | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| EN rising to gain within 1 dB of final, whole circuit in transient, schematic transistors | at most 1000 | 524.59 | ns | ss_hot | 299.18 | 524.59 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| supply current with EN low, at 85 C, schematic transistors | at most 2 | 0.36353 | uA | ff_cold temp=85 | 0.21863 | 0.36353 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| supply power with EN high, settled, extracted transistors | at most 12 | 4.8851 | mW | tt | 4.8851 | 4.8851 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| model two-tone IIP3 less the schematic-transistor two-tone IIP3 | at least -3, at most 3 | -6.9011 | dB | tt | -6.9011 | -6.9011 | missed on the schematic | model less transistors (lna_core, bias_beta, bias_aux extracted, the rest schematic) |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, recorded trim code | at least -5 | 11.313 | dBm | tt | 11.313 | 11.313 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| gain at 2.44 GHz in transient after READY rises, whole circuit with its wake sequencer | at least 11 | 15.973 | dB | ff_cold | 15.973 | 16.997 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| READY rises after the gain has settled within 1 dB: READY time less settling time | at least 0 | 1039.3 | ns | ss_hot | 1039.3 | 1139.7 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| Edwards-Sinsky mu factor of the two-port RFIN to RFOUT, least from 0.1 to 10 GHz | at least 1 | 1.9435 |  | ss_hot | 1.9435 | 2.5073 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| beta-multiplier bias within 5% of its settled current, timed from the later of EN rising and VDD at 90%, worst of a fast ramp, a slow ramp with EN tied to VDD, and EN toggled; never starting gives no value | at most 500 | 242.82 | ns | ss_hot | 141.81 | 242.82 | met | lna_core, bias_beta, bias_aux extracted, the rest schematic |
 | mismatches between the sequencer and its reference model | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and synthesised gates in Icarus |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and synthesised gates in Icarus |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed sky130hd gates, OpenROAD |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 18.457 | ns | tt | 18.457 | 18.457 | met | logic: routed sky130hd gates, OpenROAD |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met | logic: routed sky130hd gates, OpenROAD |
-| IIP3 less that of the same stage with the auxiliary device off | at least 8 | 9.2393 | dB | tt | 9.2393 | 9.2393 | met on the schematic (stretch) | model, fitted on lna_core extracted, the rest schematic |
-| input 1 dB compression point at 2.44 GHz | at least -14 |  | dBm |  |  |  | not measured (stretch) | - |
-| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 1285.9 | ns | ff_hot | 1285.9 | 12619 | met on the schematic | lna_core extracted, the rest schematic |
-| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | 1.0875e-13 | mV | tt temp=85 | 1.4886e-14 | 1.0875e-13 | met on the schematic | lna_core extracted, the rest schematic |
-| Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.5463 |  | ss_hot | 1.5463 | 1.6761 | met on the schematic | lna_core extracted, the rest schematic |
-| VB_AUX less the gate voltage at which Maux carries its intended 710.3 uA, mean +- 3 sigma of 24 samples; 6.3 mV is the change of aux bias that costs 1 dB of the tt IIP3 on the quadratic through codes 2 to 4 of runs/trim.md (-3.22 dB a code squared, 11.4 mV a code) | at least -6.3, at most 6.3 | -12.072 | mV | tt, 3sigma of 24 samples | -12.072 | 9.0709 | missed on the schematic | lna_core extracted, the rest schematic |
-| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 6.6241 | dB | ff_hot | 6.6241 | 9.4375 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 13 | 15.393 | dB | tt | 15.393 | 15.393 | met on the schematic | lna_core extracted, the rest schematic |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 8 | 11.032 | dBm | tt | 11.032 | 11.032 | met on the schematic | lna_core extracted, the rest schematic |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3862 | dBm | ff_cold | 2.3862 | 4.4132 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.52673 | dBm | tt sample 17 | 0.52673 | 13.12 | met on the schematic | model, fitted on lna_core extracted, the rest schematic |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.571 | dB | ss_hot | 2.5106 | 3.571 | met on the schematic | lna_core extracted, the rest schematic |
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.84 | dB | ff_cold | 15.84 | 16.714 | met on the schematic | lna_core extracted, the rest schematic |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -13.354 | dB | ss_hot | -16.465 | -13.354 | met on the schematic | lna_core extracted, the rest schematic |
-| supply power with EN high, settled, extracted core | at most 5 | 4.8836 | mW | tt | 4.8836 | 4.8836 | met on the schematic | lna_core extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off | at least 8 | 9.2375 | dB | tt | 9.2375 | 9.2375 | met on the schematic (stretch) | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| input 1 dB compression point at 2.44 GHz | at least -14 | -8.577 | dBm | ss_cold | -8.577 | -5.0425 | met on the schematic (stretch) | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| with EN tied to VDD on a 100 us supply ramp, READY rises after the gain (quasi-static, 2.44 GHz) is within 1 dB of final | at least 0 | 1598.4 | ns | ff_hot | 1598.4 | 13243 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| RFIN's DC level with EN low: the macro holds it at 0 V (Rin to VSS behind the DC block) | at least -10, at most 10 | -6.9325e-13 | mV | ff_cold temp=85 | -6.9325e-13 | 1.2281e-13 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| Edwards-Sinsky mu of RFIN to RFOUT, least from 0.1 to 10 GHz, with 1 nH and 0.1 ohm bond wires on VDD and VSS | at least 1 | 1.5195 |  | ss_hot | 1.5195 | 1.5935 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| VB_AUX less the gate voltage at which Maux carries its intended 710.3 uA, mean +- 3 sigma of 24 samples; 6.3 mV is the change of aux bias that costs 1 dB of the tt IIP3 on the quadratic through codes 2 to 4 of runs/trim.md (-3.22 dB a code squared, 11.4 mV a code) | at least -6.3, at most 6.3 | -10.269 | mV | tt, 3sigma of 24 samples | -10.269 | 10.078 | missed | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| model P1dB within 1 dB of the whole circuit's -7.86 dBm at tt, extracted core, recorded trim code (runs/p1db.md, make p1db at 443522b, 2026-12-23) | at least -8.86, at most -6.86 | -7.2915 | dBm | tt | -7.2915 | -7.2915 | met on the schematic | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 6.6225 | dB | ff_hot | 6.6225 | 9.435 | met on the schematic | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 13 | 15.681 | dB | tt | 15.681 | 15.681 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 8 | 11.313 | dBm | tt | 11.313 | 11.313 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3855 | dBm | ff_cold | 2.3855 | 4.4119 | met on the schematic | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.60942 | dBm | tt sample 17 | 0.60942 | 13.106 | met on the schematic | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.5676 | dB | ss_hot | 2.5086 | 3.5676 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.856 | dB | ff_cold | 15.856 | 16.729 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -13.345 | dB | ss_hot | -16.412 | -13.345 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
+| supply power with EN high, settled, extracted core | at most 5 | 4.8851 | mW | tt | 4.8851 | 4.8851 | met on the schematic | lna_core, bias_beta, bias_aux extracted, the rest schematic |
 <!-- /results -->
 
 ## How to build and check

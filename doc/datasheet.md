@@ -65,45 +65,46 @@ the mismatch run. signoff does not judge them.
 <!-- results -->
 | Row | Limit | Worst | Unit | Corner | Simulated on | Ran at | Status | Run |
 |---|---|---|---|---|---|---|---|---|
-| Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.84 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Noise figure at 2.44 GHz (.noise) | at most 5 | 3.571 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| S11, worst in band | at most -7 | -13.354 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3862 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3, every mismatch sample | at least -5 | 0.52673 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| Wake-up, EN to gain within 1 dB | at most 1000 | 491.8 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Supply current, EN low, 85 C | at most 2 | 0.32964 | uA | ff_cold temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
-| Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.8836 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Model IIP3 less transistor IIP3 | at least -3, at most 3 | -6.6184 | dB | tt | model less transistors (lna_core extracted, the rest schematic) | tt | missed on the schematic | S |
-| IIP3, whole circuit on transistors | at least -5 | 11.032 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| Gain after READY, whole circuit in transient | at least 11 | 16.004 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| READY less gain settling time | at least 0 | 978.35 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Stability mu, 0.1 to 10 GHz | at least 1 | 1.9436 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Bias start-up time | at most 500 | 191.35 | ns | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Gain, RFIN pin to RFOUT, least in band | at least 11 | 15.856 | dB | ff_cold | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Noise figure at 2.44 GHz (.noise) | at most 5 | 3.5676 | dB | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| S11, worst in band | at most -7 | -13.345 | dB | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3855 | dBm | ff_cold | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| IIP3, every mismatch sample | at least -5 | 0.60942 | dBm | tt sample 17 | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| Wake-up, EN to gain within 1 dB | at most 1000 | 524.59 | ns | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Supply current, EN low, 85 C | at most 2 | 0.36353 | uA | ff_cold temp=85 | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| Supply power, EN high, 1.8 V, 27 C | at most 12 | 4.8851 | mW | tt | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic | S |
+| Model IIP3 less transistor IIP3 | at least -3, at most 3 | -6.9011 | dB | tt | model less transistors (lna_core, bias_beta, bias_aux extracted, the rest schematic) | tt | missed on the schematic | S |
+| IIP3, whole circuit on transistors | at least -5 | 11.313 | dBm | tt | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic | S |
+| Gain after READY, whole circuit in transient | at least 11 | 15.973 | dB | ff_cold | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| READY less gain settling time | at least 0 | 1039.3 | ns | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Stability mu, 0.1 to 10 GHz | at least 1 | 1.9435 |  | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Bias start-up time | at most 500 | 242.82 | ns | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met | S |
 | Sequencer mismatches against its reference model | at most 0 | 0 |  | tt | logic: RTL and synthesised gates in Icarus | one run, no corner | met | S |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | logic: RTL and synthesised gates in Icarus | one run, no corner | met | S |
 | Sequencer routing violations | at most 0 | 0 |  | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
 | Sequencer setup slack, slow and fast | at least 0 | 18.457 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
 | Sequencer hold slack, slow and fast | at least 0 | 0.1452 | ns | tt | logic: routed sky130hd gates, OpenROAD | one run, no corner | met | S |
-| IIP3 less that with Maux off | at least 8 (stretch) | 9.2393 | dB | tt | model, fitted on lna_core extracted, the rest schematic | tt | met on the schematic (stretch) | S |
-| Input 1 dB compression point | at least -14 (stretch) | - | dBm | - | - | the 5 corners | not measured (stretch) | S |
-| READY less gain settling, 100 us supply ramp | at least 0 | 1285.9 | ns | ff_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| RFIN DC level, EN low, 85 C | at least -10, at most 10 | 1.0875e-13 | mV | tt temp=85 | lna_core extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
-| Stability mu with 1 nH bond wires | at least 1 | 1.5463 |  | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| Aux bias error from mismatch, mean +- 3 sigma | at least -6.3, at most 6.3 | -12.072 | mV | tt, 3sigma of 24 samples | lna_core extracted, the rest schematic | tt, 24 mismatch samples | missed on the schematic | S |
-| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 6.6241 | dB | ff_hot | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 13 | 15.393 | dB | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 8 | 11.032 | dBm | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3862 | dBm | ff_cold | model, fitted on lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.52673 | dBm | tt sample 17 | model, fitted on lna_core extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
-| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.571 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.84 | dB | ff_cold | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -13.354 | dB | ss_hot | lna_core extracted, the rest schematic | the 5 corners | met on the schematic | S |
-| supply power with EN high, settled, extracted core | at most 5 | 4.8836 | mW | tt | lna_core extracted, the rest schematic | tt | met on the schematic | S |
-| IIP3, whole circuit, recorded codes | at least -5 | 5.45 | dBm | ff_cold, code 4 | lna_core extracted, the rest schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
-| IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 15.39 | dB | tt | lna_core extracted, the rest schematic | tt | printed by agree | S |
-| IIP3, whole circuit, mismatch samples | at least -5 | 3.32 | dBm | tt, sample 17 | lna_core extracted, the rest schematic | tt, 24 of 24 samples ran | record | M |
+| IIP3 less that with Maux off | at least 8 (stretch) | 9.2375 | dB | tt | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic (stretch) | S |
+| Input 1 dB compression point | at least -14 (stretch) | -8.577 | dBm | ss_cold | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic (stretch) | S |
+| READY less gain settling, 100 us supply ramp | at least 0 | 1598.4 | ns | ff_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| RFIN DC level, EN low, 85 C | at least -10, at most 10 | -6.9325e-13 | mV | ff_cold temp=85 | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners at temp 85 C | met on the schematic | S |
+| Stability mu with 1 nH bond wires | at least 1 | 1.5195 |  | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| Aux bias error from mismatch, mean +- 3 sigma | at least -6.3, at most 6.3 | -10.269 | mV | tt, 3sigma of 24 samples | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt, 24 mismatch samples | missed | S |
+| model P1dB within 1 dB of the whole circuit's -7.86 dBm at tt, extracted core, recorded trim code (runs/p1db.md, make p1db at 443522b, 2026-12-23) | at least -8.86, at most -6.86 | -7.2915 | dBm | tt | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic | S |
+| IIP3 less that of the same stage with the auxiliary device off, model fitted at the corner, recorded trim code | at least 6 | 6.6225 | dB | ff_hot | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| IIP3 less that of the same stage with the auxiliary device off, whole circuit, extracted core, recorded trim code | at least 13 | 15.681 | dB | tt | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic | S |
+| two -30 dBm tones at 2.440 and 2.450 GHz into the whole circuit, extracted core, recorded trim code | at least 8 | 11.313 | dBm | tt | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic | S |
+| from two -30 dBm tones at 2.440 and 2.450 GHz, recorded trim code, model fitted at the corner | at least 0 | 2.3855 | dBm | ff_cold | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| the same, in every sample of the fixed-seed mismatch run at typical | at least 0 | 0.60942 | dBm | tt sample 17 | model, fitted on lna_core, bias_beta, bias_aux extracted, the rest schematic | tt, 24 mismatch samples | met on the schematic | S |
+| noise figure at 2.44 GHz from .noise, 50-ohm source, extracted core | at most 3.7 | 3.5676 | dB | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| voltage gain from the RFIN pin to the RFOUT node, least over 2.400 to 2.4835 GHz, extracted core | at least 14 | 15.856 | dB | ff_cold | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| input reflection into 50 ohms, worst over 2.400 to 2.4835 GHz, extracted core | at most -10 | -13.345 | dB | ss_hot | lna_core, bias_beta, bias_aux extracted, the rest schematic | the 5 corners | met on the schematic | S |
+| supply power with EN high, settled, extracted core | at most 5 | 4.8851 | mW | tt | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | met on the schematic | S |
+| IIP3, whole circuit, recorded codes | at least -5 | 5.45 | dBm | ff_cold, code 4 | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt, ss_cold, ss_hot, ff_cold, ff_hot, each code | record | T |
+| IIP3 less that with Maux off, whole circuit | at least 8 (stretch) | 15.68 | dB | tt | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt | printed by agree | S |
+| IIP3, whole circuit, mismatch samples | at least -5 | 3.32 | dBm | tt, sample 17 | lna_core, bias_beta, bias_aux extracted, the rest schematic | tt, 24 of 24 samples ran | record | M |
 
-Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f; its verdict was SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-23, commit 74a0420, extracted core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-23, commit 39e703c, extracted core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
+Runs: S is `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 09:43 UTC, commit a095c37; its verdict was SIGNOFF OPEN hualna (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals. T is the trim search, `make trim` (trim/pick.py), 2026-12-23, commit 74a0420, extracted core (runs/trim.md). M is the mismatch run, `make mismatch` (runs/mismatch.py), 2026-12-23, commit 39e703c, extracted core (runs/mismatch.md). signoff judges neither the records nor the figures that agree prints beside its rows.
 <!-- /results -->
 
 ## Curves
@@ -230,11 +231,11 @@ simulation against these runs.
 <!-- bring-up -->
 | Corner | Process | VDD (V) | Temperature (C) | R and C | Main branch (mA) | Bias start (ns) | Gain settled (ns) | READY (ns) | Off current, same at 85 C (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | nominal | 1.799 | 148 | 389 | 1439 | 0.273 |
-| ss_cold | ss | 1.62 | -20 | high R, high C | 1.884 | 153 | 471 | 1501 | 0.213 |
-| ss_hot | ss | 1.62 | 85 | high R, high C | 1.810 | 191 | 492 | 1470 | 0.213 |
-| ff_cold | ff | 1.98 | -20 | low R, low C | 1.771 | 117 | 287 | 1408 | 0.330 |
-| ff_hot | ff | 1.98 | 85 | low R, low C | 1.816 | 161 | 279 | 1408 | 0.330 |
+| tt | tt | 1.8 | 27 | nominal | 1.799 | 186 | 414 | 1501 | 0.252 |
+| ss_cold | ss | 1.62 | -20 | high R, high C | 1.884 | 215 | 520 | 1626 | 0.219 |
+| ss_hot | ss | 1.62 | 85 | high R, high C | 1.810 | 243 | 525 | 1564 | 0.219 |
+| ff_cold | ff | 1.98 | -20 | low R, low C | 1.771 | 142 | 307 | 1439 | 0.364 |
+| ff_hot | ff | 1.98 | 85 | low R, low C | 1.816 | 181 | 299 | 1439 | 0.364 |
 
 | Net at tt, EN high | DC level (V) |
 |---|---|
@@ -247,9 +248,9 @@ simulation against these runs.
 | CASG | 1.340 |
 | POK | 1.800 |
 
-At tt the macro draws 2.71 mA (4.88 mW at 1.8 V, supply bench), of which 1.80 mA is the main branch.
+At tt the macro draws 2.71 mA (4.89 mW at 1.8 V, supply bench), of which 1.80 mA is the main branch.
 
-All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
+All from S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 09:43 UTC, commit a095c37: the main branch current is printed by the ac bench, the start by startup, the settling and READY times (from EN rising) by wake's post script, the off current and the power by supply, and the DC levels are the first initial transient solution in agree/tt/run.log (aux on, recorded code).
 <!-- /bring-up -->
 
 ## Package and board
@@ -261,13 +262,13 @@ Ls. The table gives the bond-wire case that the ac and stab benches run at each 
 <!-- package -->
 | Corner | Gain, least in band (dB) | S11, worst in band (dB) | mu, 0.1 to 10 GHz |
 |---|---|---|---|
-| tt | 20.33 | -8.88 | 1.62 |
-| ss_cold | 20.81 | -9.55 | 1.56 |
-| ss_hot | 20.41 | -9.94 | 1.55 |
-| ff_cold | 19.06 | -7.61 | 1.63 |
-| ff_hot | 18.98 | -7.96 | 1.68 |
+| tt | 21.23 | -8.22 | 1.56 |
+| ss_cold | 21.72 | -8.66 | 1.53 |
+| ss_hot | 21.40 | -8.85 | 1.52 |
+| ff_cold | 19.80 | -7.38 | 1.55 |
+| ff_hot | 19.79 | -7.58 | 1.59 |
 
-From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 04:20 UTC, commit 2c0469f: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 stays within the bare macro's limit of -7 dB.
+From S, `signoff run signoff/hualna.toml` (by `make check`), 2026-12-23 09:43 UTC, commit a095c37: the second case of the ac and stab benches, with 1 nH and 0.1 ohm in series with each of VDD and VSS. S11 stays within the bare macro's limit of -7 dB.
 <!-- /package -->
 
 ## Noise
