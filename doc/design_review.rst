@@ -142,7 +142,7 @@ whose sign-off run is the clean-clone run at commit 5fa00c2 (runs/signoff.md).
      - CI did not finish on a machine about 5 times slower per core
      - high
      - Each long bench made cheaper and shown against its old figure (design notes 36 to 40): agree at a 4 ps cap with 45 ns of settling and an idle sequencer of kit transistors; the merged-finger extraction (half the cost of each transient step); KLU in every transient; the ramp stops at READY, clocks from 1.2 V and scans down from the top supply (11 to 17 points, design note 96); wake ends at 2.0 us. Every bench's minutes are at least 15 times its CPU seconds here
-     - runs/signoff.md, CPU seconds per run and the 8-core and 2-core estimates. Clean-clone `.ci/run` with an empty HOME, SIGNOFF PASS for lna_core and OPEN for hualna with every open row pending: 1019 s on 8 cores at commit 10a1c70, 1672 s at e7fd981, 1851 s at 76d86ca and 2059 s at b900c17 (2026-12-22), the same work, the later three with every run about twice as slow on this virtual machine (6422, 11482, 12461 and 14060 CPU s of simulation). The e7fd981 run needs at least 23.9 min on 8 cores and 95.7 min on 2 (its record, runs/signoff.md as committed in 00f4233); the slowest, 26 and 104 min. This machine ran the first landing's agree deck for over 20 minutes where the landing machine took 248 s, so it is itself at least four times slower per core. Under 30 minutes in two of the four runs and 31 and 34 minutes in the slowest two. With the model bench, the logic bench, the flow and the routed sequencer added, the clean-clone run at commit 7431c91 took 2793 s (46.5 min) on 8 cores, 16386 CPU s of simulation, at least 34.1 min on 8 cores and 136.5 min on 2 at this machine's speed (its record, runs/signoff.md as committed in e4d0a49); wake is 7572 CPU s of it. A second clean-clone run at commit e4d0a49 took 1918 s (32 min, 10891 CPU s), and a third at b8f56ed 2418 s (40 min, 14743 CPU s; at least 30.7 min on 8 cores and 122.9 min on 2, runs/signoff.md). With the wake bench stopped at READY, the ramp's idle steps and extra supplies cut and the model's samples without power sweeps, the clean-clone run at a095c37 took 758 s on 8 cores and 3079 CPU s of simulation (at least 6.4 min on 8 cores and 25.7 on 2, runs/signoff.md, 2026-12-23), 79 over the 3000 CPU s budget. Open (pending ci_time)
+     - runs/signoff.md, CPU seconds per run and the 8-core and 2-core estimates. Clean-clone `.ci/run` with an empty HOME, SIGNOFF PASS for lna_core and OPEN for hualna with every open row pending: 1019 s on 8 cores at commit 10a1c70, 1672 s at e7fd981, 1851 s at 76d86ca and 2059 s at b900c17 (2026-12-22), the same work, the later three with every run about twice as slow on this virtual machine (6422, 11482, 12461 and 14060 CPU s of simulation). The e7fd981 run needs at least 23.9 min on 8 cores and 95.7 min on 2 (its record, runs/signoff.md as committed in 00f4233); the slowest, 26 and 104 min. This machine ran the first landing's agree deck for over 20 minutes where the landing machine took 248 s, so it is itself at least four times slower per core. Under 30 minutes in two of the four runs and 31 and 34 minutes in the slowest two. With the model bench, the logic bench, the flow and the routed sequencer added, the clean-clone run at commit 7431c91 took 2793 s (46.5 min) on 8 cores, 16386 CPU s of simulation, at least 34.1 min on 8 cores and 136.5 min on 2 at this machine's speed (its record, runs/signoff.md as committed in e4d0a49); wake is 7572 CPU s of it. A second clean-clone run at commit e4d0a49 took 1918 s (32 min, 10891 CPU s), and a third at b8f56ed 2418 s (40 min, 14743 CPU s; at least 30.7 min on 8 cores and 122.9 min on 2, runs/signoff.md). With the wake bench stopped at READY, the ramp's idle steps and extra supplies cut and the model's samples without power sweeps, the clean-clone run at a095c37 took 758 s on 8 cores and 3098 CPU s of simulation, 3079 of them hualna's (at least 6.4 min on 8 cores and 25.7 on 2, runs/signoff.md, 2026-12-23), 98 over the 3000 CPU s budget. Open (pending ci_time)
    * - H8
      - XPCAS, the CASG current source, is in triode at ss_hot (Vsd 85 mV, Vdsat 142 mV),
        so CASG follows VDD

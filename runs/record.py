@@ -9,6 +9,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build")
 SPEC = os.path.join(BUILD, "signoff", "hualna", "spec")
+DRAWN_CONFIGS = ["lna_core", "bias_aux", "bias_beta"]
 CONFIG = os.path.join(ROOT, "signoff", "hualna.toml")
 CODES = list(range(8))
 
@@ -606,6 +607,18 @@ def main():
             "simulations need at least max(total / N, longest) on N cores: "
             f"{max(total / 8, longest) / 60:.1f} min on 8 cores and "
             f"{max(total / 2, longest) / 60:.1f} min on 2."]
+
+    # the drawn blocks' own configurations, run by the same make check
+    drawn_times = []
+    for name in DRAWN_CONFIGS:
+        spec_dir = os.path.join(ROOT, "build", "signoff", name, "spec")
+        drawn_times += [(name, b, c, cpu) for b, c, _, cpu in bench_times(spec_dir)]
+    drawn_total = sum(t[3] for t in drawn_times)
+    doc += ["", "## CPU of the drawn blocks' benches", "",
+            "| configuration | bench | corner | CPU s |", "|---|---|---|---|"]
+    doc += [f"| {n} | {b} | {c} | {cpu:.1f} |" for n, b, c, cpu in drawn_times]
+    doc += ["", f"Their runs: {drawn_total:.0f} CPU s, so the whole sign-off's simulation is "
+            f"{total + drawn_total:.0f} CPU s."]
 
     print("record: reading runs/trim.md and runs/mismatch.md", flush=True)
     trim = read_trim_record(read_text(os.path.join(ROOT, "runs", "trim.md")))

@@ -89,11 +89,11 @@ development machine at commit a095c37 (2026-12-23), with SIGNOFF PASS on signoff
 signoff/bias_aux.toml and signoff/bias_beta.toml and SIGNOFF OPEN on signoff/hualna.toml,
 whose two failed rows (the model's agreement and the aux-bias error over mismatch) stand on
 signoff/pending, each with three recorded attempts (design notes 78 and 80). Its 3079 CPU
-seconds of simulation need at least 6.4 minutes on 8 cores and 25.7 on 2 at that day's speed
+seconds of hualna's simulation (3098 with the drawn blocks' own benches) need at least 6.4 minutes on 8 cores and 25.7 on 2 at that day's speed
 (runs/signoff.md), against 6049 at commit 2c0469f: the wake bench stops at READY (716 against
 1852, design note 83), the ramp skips its idle steps and scans fewer supplies (736 against
 1660, design note 96), and the model's mismatch samples skip the power sweeps (627 against
-1360, design note 95). The budget of 3000 CPU seconds is still exceeded by 79
+1360, design note 95). The budget of 3000 CPU seconds is still exceeded by 98
 (signoff/pending, ci_time).
 
 Three blocks are drawn (doc/lna_core_layout.png, doc/bias_beta_layout.png,

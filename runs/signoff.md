@@ -161,3 +161,25 @@ CPU seconds as each run prints them (cpu_s): a deck's are ngspice's own, through
 | wake | 716 |
 
 All runs: 3079 CPU s; the longest single run 191 s. The simulations need at least max(total / N, longest) on N cores: 6.4 min on 8 cores and 25.7 min on 2.
+
+## CPU of the drawn blocks' benches
+
+| configuration | bench | corner | CPU s |
+|---|---|---|---|
+| lna_core | core_gm | ff_cold | 0.6 |
+| lna_core | core_gm | ff_hot | 0.6 |
+| lna_core | core_gm | ss_cold | 0.6 |
+| lna_core | core_gm | ss_hot | 0.6 |
+| lna_core | core_gm | tt | 0.6 |
+| bias_aux | trim_step | ff_cold | 0.2 |
+| bias_aux | trim_step | ff_hot | 0.2 |
+| bias_aux | trim_step | ss_cold | 0.2 |
+| bias_aux | trim_step | ss_hot | 0.2 |
+| bias_aux | trim_step | tt | 0.2 |
+| bias_beta | beta_start | ff_cold | 3.2 |
+| bias_beta | beta_start | ff_hot | 3.3 |
+| bias_beta | beta_start | ss_cold | 3.0 |
+| bias_beta | beta_start | ss_hot | 3.2 |
+| bias_beta | beta_start | tt | 3.1 |
+
+Their runs: 20 CPU s, so the whole sign-off's simulation is 3098 CPU s.
